@@ -1,0 +1,95 @@
+* umbraslicer calibration bench
+
+.include circuits/umbraslicer_analog.spice
+.include benches/logic.inc
+.include benches/prbs7_calib.inc
+.param vdd=1.2 vref=0.6
+.csparam level={vdd}
+
+* supplies, the logic and bench cells on their own
+vdd vdd 0 {vdd}
+vddl vddl 0 {vdd}
+
+* reference through 50 ohm
+vvref vrefsrc 0 {vref}
+rvref vrefsrc vref 50
+
+* pad is PRBS7 from 300 ns plus slow triangles before and after it
+* The data source holds vref+0.15 V outside its record, so the triangles are offset by -0.15 V.
+vramp padmid padsrc pwl(0 -0.19 20n -0.19 80n -0.11 140n -0.19 200n -0.11 260n -0.19 290n -0.19 295n 0
++ 1890n 0 1895n -0.19 1955n -0.11 2015n -0.19)
+rpad padmid pad 50
+
+* reset, enable, request, clock and code select
+* en wakes at 5 ns with the stored code, sleeps at 270 ns, and wakes again 1 ns after the clock edge at 350 ns
+vrst rstsrc 0 pwl(0 0 2n 0 2.1n {vdd})
+ven ensrc 0 pwl(0 0 5n 0 5.1n {vdd} 270n {vdd} 270.1n 0 351n 0 351.1n {vdd})
+vreq reqsrc 0 pwl(0 0 280n 0 280.1n {vdd})
+vclk clksrc 0 pulse(0 {vdd} 0 0.1n 0.1n 24.9n 50n)
+vsel selsrc 0 pwl(0 {vdd} 275n {vdd} 275.1n 0)
+vsign signsrc 0 pwl(0 {vdd} 140n {vdd} 140.1n 0)
+vmag magsrc 0 0
+xben en ensrc vddl 0 sg13g2_buf_1
+xbsel sel selsrc vddl 0 sg13g2_buf_1
+xbsign benchsign signsrc vddl 0 sg13g2_buf_1
+xbmag benchmag magsrc vddl 0 sg13g2_buf_1
+
+* logic, and kit muxes that let the bench force a code before calibration
+xlogic clksrc rstsrc en reqsrc out logic4 logic3 logic2 logic1 logic0 cal ready vddl 0 umbraslicer_logic
+xsel4 trim4 logic4 benchsign sel vddl 0 sg13g2_mux2_1
+xsel3 trim3 logic3 benchmag sel vddl 0 sg13g2_mux2_1
+xsel2 trim2 logic2 benchmag sel vddl 0 sg13g2_mux2_1
+xsel1 trim1 logic1 benchmag sel vddl 0 sg13g2_mux2_1
+xsel0 trim0 logic0 benchmag sel vddl 0 sg13g2_mux2_1
+
+* receiver and its next stage
+xdut pad vref out en cal trim4 trim3 trim2 trim1 trim0 vdd 0 umbraslicer_analog
+cload out 0 50f
+
+.control
+tran 50p 2020n
+let half = level/2
+wrdata calib.dat v(out) v(ready) v(en)
+
+* trip points, the mean of a rising and a falling crossing
+meas tran up0 when v(out)=$&half rise=1 from=20n to=80n
+meas tran down0 when v(out)=$&half fall=1 from=80n to=140n
+meas tran upm0 when v(out)=$&half rise=1 from=140n to=200n
+meas tran downm0 when v(out)=$&half fall=1 from=200n to=260n
+meas tran upcal when v(out)=$&half rise=1 from=1895n to=1955n
+meas tran downcal when v(out)=$&half fall=1 from=1955n to=2015n
+meas tran pup0 find v(pad) at=up0
+meas tran pdown0 find v(pad) at=down0
+meas tran pupm0 find v(pad) at=upm0
+meas tran pdownm0 find v(pad) at=downm0
+meas tran pupcal find v(pad) at=upcal
+meas tran pdowncal find v(pad) at=downcal
+meas tran ref find v(vref) at=100n
+let before = ((pup0 + pdown0 + pupm0 + pdownm0)/4 - ref)*1000
+let after = abs((pupcal + pdowncal)/2 - ref)*1000
+let signed_after = ((pupcal + pdowncal)/2 - ref)*1000
+echo "offset_before_mv = $&before"
+echo "offset_after_mv = $&after"
+echo "offset_after_signed_mv = $&signed_after"
+
+* charge drawn from the pad while calibrating
+meas tran tcal when v(en)=$&half rise=2
+meas tran tready when v(ready)=$&half rise=1 from=300n
+meas tran qpad integ i(vramp) from=tcal to=tready
+let charge = abs(qpad)*1e15
+echo "pad_charge_fc = $&charge"
+meas tran calmax max v(cal) from=300n to=350n
+echo "cal_asleep_v = $&calmax"
+
+* stored code after calibration
+meas tran code4 find v(trim4) at=1880n
+meas tran code3 find v(trim3) at=1880n
+meas tran code2 find v(trim2) at=1880n
+meas tran code1 find v(trim1) at=1880n
+meas tran code0 find v(trim0) at=1880n
+let magnitude = 8*(code3 gt half) + 4*(code2 gt half) + 2*(code1 gt half) + (code0 gt half)
+let sign = 2*(code4 gt half) - 1
+let code = sign*magnitude
+echo "code_after = $&code"
+.endc
+.end

@@ -1,0 +1,83 @@
+* umbraslicer sleep bench
+
+.include circuits/umbraslicer_analog.spice
+.param vdd=1.32 vref=0.6 ui=2.5n edge=0.5n
+.csparam level={vdd}
+
+* supplies
+vdd vdd 0 {vdd}
+vddl vddl 0 {vdd}
+
+* reference and pad through 50 ohm
+vvref vrefsrc 0 {vref}
+rvref vrefsrc vref 50
+vpad padsrc 0 pulse(0 {vdd} 1n {edge} {edge} {ui-edge} {2*ui})
+rpad padsrc pad 50
+
+* asleep, with a stored code of +15 so that the DAC switches are on
+ven ensrc 0 0
+vcal calsrc 0 0
+vsign signsrc 0 {vdd}
+vmag magsrc 0 {vdd}
+xben en ensrc vddl 0 sg13g2_buf_1
+xbcal cal calsrc vddl 0 sg13g2_buf_1
+xbt4 trim4 signsrc vddl 0 sg13g2_buf_1
+xbm trimmag magsrc vddl 0 sg13g2_buf_1
+
+* receiver and its next stage
+xdut pad vref out en cal trim4 trimmag trimmag trimmag trimmag vdd 0 umbraslicer_analog
+cload out 0 50f
+
+.control
+* Leakage from vref and pad bypasses vdd, so every terminal that draws current inward is added.
+op
+let inward = 0
+if i(vdd) < 0
+  let inward = inward - i(vdd)
+end
+if i(vvref) < 0
+  let inward = inward - i(vvref)
+end
+if i(vpad) < 0
+  let inward = inward - i(vpad)
+end
+let total = inward*1e9
+let outlevel = v(out)
+echo "idd_analog_na = $&total"
+echo "out_asleep_v = $&outlevel"
+
+alter @vpad[pulse] = [ $&level $&level 1e-9 5e-10 5e-10 2e-9 5e-9 ]
+op
+let inward = 0
+if i(vdd) < 0
+  let inward = inward - i(vdd)
+end
+if i(vvref) < 0
+  let inward = inward - i(vvref)
+end
+if i(vpad) < 0
+  let inward = inward - i(vpad)
+end
+let total = inward*1e9
+echo "idd_analog_na = $&total"
+
+* pad toggling rail to rail at 400 Mb/s
+alter @vpad[pulse] = [ 0 $&level 1e-9 5e-10 5e-10 2e-9 5e-9 ]
+tran 10p 41n
+meas tran ivdd avg i(vdd) from=21n to=41n
+meas tran ivref avg i(vvref) from=21n to=41n
+meas tran ipad avg i(vpad) from=21n to=41n
+let inward = 0
+if ivdd < 0
+  let inward = inward - ivdd
+end
+if ivref < 0
+  let inward = inward - ivref
+end
+if ipad < 0
+  let inward = inward - ipad
+end
+let total = inward*1e9
+echo "idd_analog_na = $&total"
+.endc
+.end

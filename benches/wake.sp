@@ -1,0 +1,144 @@
+* umbraslicer wake bench
+
+.include circuits/umbraslicer_analog.spice
+.param vdd=1.2 vref=0.6
+.csparam level={vdd}
+
+* supplies
+vdd vdd 0 {vdd}
+vddl vddl 0 {vdd}
+
+* reference and pads through 50 ohm
+vvref vrefsrc 0 {vref}
+rvref vrefsrc vref 50
+vpad padsrc 0 {vref+0.15}
+rpad padsrc pad 50
+vpadtrip padtripsrc 0 {vref}
+rpadtrip padtripsrc padtrip 50
+
+* enable at 5 ns, stored code, all through kit buffers
+ven ensrc 0 pwl(0 0 5n 0 5.1n {vdd})
+venon enonsrc 0 {vdd}
+vcal calsrc 0 0
+vsign signsrc 0 {vdd}
+vmag magsrc 0 0
+xben en ensrc vddl 0 sg13g2_buf_1
+xbenon enon enonsrc vddl 0 sg13g2_buf_1
+xbcal cal calsrc vddl 0 sg13g2_buf_1
+xbt4 trim4 signsrc vddl 0 sg13g2_buf_1
+xbm trimmag magsrc vddl 0 sg13g2_buf_1
+
+* receiver that wakes, and an awake copy for its trip points
+xdut pad vref out en cal trim4 trimmag trimmag trimmag trimmag vdd 0 umbraslicer_analog
+xtrip padtrip vref outtrip enon cal trim4 trimmag trimmag trimmag trimmag vdd 0 umbraslicer_analog
+cload out 0 50f
+cloadtrip outtrip 0 50f
+
+.control
+let half = level/2
+
+* trip points at codes +0 and +15
+op
+let ref = v(vrefsrc)
+let padhigh = ref + 0.15
+let padlow = ref - 0.15
+set pad_high = "$&padhigh"
+set pad_low = "$&padlow"
+dc vpadtrip 0.45 0.75 0.0005
+meas dc trip0 when v(outtrip)=$&half rise=1
+let t0 = trip0*1000
+set trip_code0 = "$&t0"
+alter vmag dc = $&level
+dc vpadtrip 0.45 0.75 0.0005
+meas dc trip15 when v(outtrip)=$&half rise=1
+let t15 = trip15*1000
+let padmid = ($trip_code0 + t15)/2000
+set pad_mid = "$&padmid"
+echo "trip_code0_mv = $trip_code0"
+echo "trip_code15_mv = $&t15"
+
+* wake, pad 150 mV above vref
+alter vmag dc = 0
+alter vpad dc = $pad_high
+tran 10p 56n
+let half = level/2
+let top = 0.9*level
+let bottom = 0.1*level
+meas tran ten when v(en)=$&half rise=1
+let last = length(time) - 1
+let k = last
+let tbad = 0
+while k > 0
+  if v(out)[k] < top
+    let tbad = time[k]
+    break
+  end
+  let k = k - 1
+end
+if k = last
+  echo "valid_ns = failed"
+else
+  let valid = (tbad - ten)*1e9
+  if valid < 0
+    let valid = 0
+  end
+  echo "valid_ns = $&valid"
+end
+
+* wake, pad 150 mV below vref
+alter vmag dc = 0
+alter vpad dc = $pad_low
+tran 10p 56n
+let half = level/2
+let top = 0.9*level
+let bottom = 0.1*level
+meas tran ten when v(en)=$&half rise=1
+let last = length(time) - 1
+let k = last
+let tbad = 0
+while k > 0
+  if v(out)[k] > bottom
+    let tbad = time[k]
+    break
+  end
+  let k = k - 1
+end
+if k = last
+  echo "valid_ns = failed"
+else
+  let valid = (tbad - ten)*1e9
+  if valid < 0
+    let valid = 0
+  end
+  echo "valid_ns = $&valid"
+end
+
+* wake, code +15 stored, pad midway between the trip points of +0 and +15
+alter vmag dc = $&level
+alter vpad dc = $pad_mid
+tran 10p 56n
+let half = level/2
+let top = 0.9*level
+let bottom = 0.1*level
+meas tran ten when v(en)=$&half rise=1
+let last = length(time) - 1
+let k = last
+let tbad = 0
+while k > 0
+  if v(out)[k] > bottom
+    let tbad = time[k]
+    break
+  end
+  let k = k - 1
+end
+if k = last
+  echo "valid_ns = failed"
+else
+  let valid = (tbad - ten)*1e9
+  if valid < 0
+    let valid = 0
+  end
+  echo "valid_ns = $&valid"
+end
+.endc
+.end

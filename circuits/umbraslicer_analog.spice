@@ -1,0 +1,14 @@
+* umbraslicer analog top
+
+.subckt umbraslicer_analog pad vref out en cal trim4 trim3 trim2 trim1 trim0 vdd vss
+
+* enable and calibrate complements
+xenb enb en vdd vss sg13g2_inv_1
+xcalb calb cal vdd vss sg13g2_inv_1
+
+* blocks
+xmux pad vref inp inm en enb cal calb vdd vss input_mux
+xstage inp inm sb so pg ng en enb vdd vss bazes_stage
+xdac sb so pg vref trim4 trim3 trim2 trim1 trim0 cal vdd vss trim_dac
+xdriver so out vdd vss output_driver
+.ends
