@@ -52,6 +52,8 @@ echo "delay_sum_ns = $&delay_sum"
 echo "pwd_ps = $&pwd"
 echo "idd_ua = $&idd"
 echo "tplh_ns = $&tplh"
+let phase = (out_at_high gt 0.9*level)*(out_at_low lt 0.1*level)
+echo "phase_ok = $&phase"
 
 * codes +15 and -15
 alter vmag dc = $&level

@@ -33,44 +33,13 @@ cloadhigh outhigh 0 50f
 
 .control
 tran 5p 60n
-let half = level/2
-meas tran ten when v(en)=$&half rise=1
 meas tran sblow_start find v(xlow.sb) at=0.2n
 meas tran sbhigh_start find v(xhigh.sb) at=0.2n
 echo "sb_start_low_v = $&sblow_start"
 echo "sb_start_high_v = $&sbhigh_start"
-let tenable = ten*1e9
-set enable_ns = "$&tenable"
 
-* last moment each bias node is 10 mV or more from its final value
-linearize v(xlow.sb) v(xhigh.sb)
-let last = length(time) - 1
-let finallow = v(xlow.sb)[last]
-let finalhigh = v(xhigh.sb)[last]
-let errlow = abs(v(xlow.sb) - finallow)
-let errhigh = abs(v(xhigh.sb) - finalhigh)
-let k = last
-let tlow = 0
-while k > 0
-  if errlow[k] > 0.01
-    let tlow = time[k]
-    break
-  end
-  let k = k - 1
-end
-let k = last
-let thigh = 0
-while k > 0
-  if errhigh[k] > 0.01
-    let thigh = time[k]
-    break
-  end
-  let k = k - 1
-end
-let settlelow = tlow*1e9 - $enable_ns
-let settlehigh = thigh*1e9 - $enable_ns
-echo "settle_ns = $&settlelow"
-echo "settle_ns = $&settlehigh"
-echo "sb_final_v = $&finallow"
+* records for the settling measurement
+wrdata startup_low.dat v(xlow.sb) v(en)
+wrdata startup_high.dat v(xhigh.sb) v(en)
 .endc
 .end

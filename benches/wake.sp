@@ -61,84 +61,18 @@ echo "trip_code15_mv = $&t15"
 alter vmag dc = 0
 alter vpad dc = $pad_high
 tran 10p 56n
-let half = level/2
-let top = 0.9*level
-let bottom = 0.1*level
-meas tran ten when v(en)=$&half rise=1
-let last = length(time) - 1
-let k = last
-let tbad = 0
-while k > 0
-  if v(out)[k] < top
-    let tbad = time[k]
-    break
-  end
-  let k = k - 1
-end
-if k = last
-  echo "valid_ns = failed"
-else
-  let valid = (tbad - ten)*1e9
-  if valid < 0
-    let valid = 0
-  end
-  echo "valid_ns = $&valid"
-end
+wrdata wake_high.dat v(out) v(en)
 
 * wake, pad 150 mV below vref
 alter vmag dc = 0
 alter vpad dc = $pad_low
 tran 10p 56n
-let half = level/2
-let top = 0.9*level
-let bottom = 0.1*level
-meas tran ten when v(en)=$&half rise=1
-let last = length(time) - 1
-let k = last
-let tbad = 0
-while k > 0
-  if v(out)[k] > bottom
-    let tbad = time[k]
-    break
-  end
-  let k = k - 1
-end
-if k = last
-  echo "valid_ns = failed"
-else
-  let valid = (tbad - ten)*1e9
-  if valid < 0
-    let valid = 0
-  end
-  echo "valid_ns = $&valid"
-end
+wrdata wake_low.dat v(out) v(en)
 
 * wake, code +15 stored, pad midway between the trip points of +0 and +15
 alter vmag dc = $&level
 alter vpad dc = $pad_mid
 tran 10p 56n
-let half = level/2
-let top = 0.9*level
-let bottom = 0.1*level
-meas tran ten when v(en)=$&half rise=1
-let last = length(time) - 1
-let k = last
-let tbad = 0
-while k > 0
-  if v(out)[k] > bottom
-    let tbad = time[k]
-    break
-  end
-  let k = k - 1
-end
-if k = last
-  echo "valid_ns = failed"
-else
-  let valid = (tbad - ten)*1e9
-  if valid < 0
-    let valid = 0
-  end
-  echo "valid_ns = $&valid"
-end
+wrdata wake_code15.dat v(out) v(en)
 .endc
 .end

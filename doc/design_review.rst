@@ -51,8 +51,10 @@ typical corner. Work that waits for a later stage stands on the pending list.
      - valid_ns is the last moment out is outside its band within 50 ns of en, and a run fails if
        out is wrong at the window's end. A third wake case stores +15 with the pad midway between
        the +0 and +15 trip points. first_bit uses running data and en 1 ns after a clock edge.
-     - wake at tt (worst 0.56 ns). tests/test_bits.py checks the bit measurement on known answers.
-       The planted faults on wake are not built yet.
+     - wake at tt (worst 0.56 ns). tests/test_settle.py checks the wake and start-up measurement
+       on known answers (a clean edge, a doubled delay, a glitch, no crossing, a wrong level, a late
+       settle), and tests/test_bits.py checks the bit measurement. The planted faults on wake are
+       not built yet.
    * - R6
      - The DAC's full scale and LSB contradicted, and no run saw the DAC current.
      - medium
@@ -68,8 +70,9 @@ typical corner. Work that waits for a later stage stands on the pending list.
      - Output polarity, clamp and trim sign were unstated.
      - low
      - so is held at vdd in sleep, out = NOT so, and sign = 1 raises the trip point.
-     - slice checks out's phase (out_at_high, out_at_low), sleep prints out_asleep_v, trim shows
-       +1 above -1. The logic bench still takes the sign as stated, not from a DC run.
+     - The rows output_phase (slice) and sleep_output_low (sleep) hold the phase and the clamp at
+       every corner, and trim shows +1 above -1. The logic bench still takes the sign as stated,
+       not from a DC run.
    * - R9
      - offset_before carried the half unit, and sigma from 8 samples is loose.
      - medium-low
