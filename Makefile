@@ -11,12 +11,31 @@ OSDI_DIR  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 SHELL       := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 
-.PHONY: all cosim cosim-smoke logic-bench logic-build includes function test signoff clean
+.PHONY: all cosim cosim-smoke logic-bench logic-build synth includes function test signoff clean
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-all: cosim logic-build
+all: cosim logic-build synth
+
+# Gate netlist of the logic for the sleep bench
+# The typical Liberty only chooses the cells. The bench runs their SPICE.
+SYNTH_DIR := build/synth
+LIBERTY   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+synth: $(SYNTH_DIR)/umbraslicer_cal_gates.spice
+
+$(SYNTH_DIR)/umbraslicer_cal.json: $(RTL)
+	@echo "synth: mapping the logic to sg13g2_stdcell"
+	@mkdir -p $(SYNTH_DIR)
+	@yosys -q -l $(SYNTH_DIR)/yosys.log -p "read_slang $(RTL); synth -top umbraslicer_cal -flatten; \
+		dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); \
+		hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; splitnets -ports; opt_clean -purge; \
+		stat -liberty $(LIBERTY); write_json $@" > /dev/null
+
+$(SYNTH_DIR)/umbraslicer_cal_gates.spice: $(SYNTH_DIR)/umbraslicer_cal.json scripts/gate_netlist.py
+	@python3 scripts/gate_netlist.py $< $(CELL_SPICE) $@
 
 logic-build: $(LOGIC_DIR)/bench/Vumbraslicer_cal $(LOGIC_DIR)/reset_test.vvp
 
@@ -92,4 +111,4 @@ logic-bench: $(LOGIC_DIR)/bench/Vumbraslicer_cal $(LOGIC_DIR)/reset_test.vvp
 	@grep '^reset_unknowns = ' $(LOGIC_DIR)/reset.log
 
 clean:
-	rm -rf $(COSIM_DIR) $(LOGIC_DIR)
+	rm -rf $(COSIM_DIR) $(LOGIC_DIR) $(SYNTH_DIR)

@@ -1,12 +1,14 @@
 * umbraslicer sleep bench
 
 .include circuits/umbraslicer_analog.spice
+.include build/synth/umbraslicer_cal_gates.spice
 .param vdd=1.32 vref=0.6 ui=2.5n edge=0.5n
 .csparam level={vdd}
 
 * supplies
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
+vlogic vlogic 0 {vdd}
 
 * reference and pad through 50 ohm
 vvref vrefsrc 0 {vref}
@@ -27,6 +29,15 @@ xbm trimmag magsrc vddl 0 sg13g2_buf_1
 * receiver and its next stage
 xdut pad vref out en cal trim4 trimmag trimmag trimmag trimmag vdd 0 umbraslicer_analog
 cload out 0 50f
+
+* the logic as kit cells on its own supply, reset at the start, clock stopped
+vrst rstsrc 0 pwl(0 0 2n 0 2.1n {vdd})
+vclk clksrc 0 0
+vreq reqsrc 0 0
+xbrst rst rstsrc vddl 0 sg13g2_buf_1
+xbclk clk clksrc vddl 0 sg13g2_buf_1
+xbreq req reqsrc vddl 0 sg13g2_buf_1
+xlogic clk rst en req out logic0 logic1 logic2 logic3 logic4 logiccal logicready vlogic 0 umbraslicer_cal
 
 .control
 * Leakage from vref and pad bypasses vdd, so every terminal that draws current inward is added.
@@ -67,6 +78,7 @@ tran 10p 41n
 meas tran ivdd avg i(vdd) from=21n to=41n
 meas tran ivref avg i(vvref) from=21n to=41n
 meas tran ipad avg i(vpad) from=21n to=41n
+meas tran ilogic avg i(vlogic) from=21n to=41n
 let inward = 0
 if ivdd < 0
   let inward = inward - ivdd
@@ -79,5 +91,7 @@ if ipad < 0
 end
 let total = inward*1e9
 echo "idd_analog_na = $&total"
+let logic = -ilogic*1e9
+echo "idd_logic_na = $&logic"
 .endc
 .end

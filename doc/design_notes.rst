@@ -14,6 +14,12 @@ PMOS inputs raise the current almost in proportion but add their drain capacitan
 24 um the delay no longer falls. The first cut uses 24 um PMOS and 6 um NMOS inputs. The slow-corner
 delay rows are not met yet and stand on the pending list.
 
+A slice run at the slow corner and vref 0.6 V (schematic, one period of the 1010 pattern) splits the
+3.5 ns of tpLH + tpHL into 0.18 ns in the mux, 2.6 ns in the stage (1.6 ns for so falling, 1.0 ns for
+so rising) and 0.76 ns in the driver, which is slow because the so edges are. The falling edge is the
+slower one because the NMOS tail, biased from sb at about 0.5 V, carries little more than the DC
+current that the PMOS inputs allow.
+
 Trim unit carried no current in its first test
 ----------------------------------------------
 

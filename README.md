@@ -57,6 +57,7 @@ Offsets after trim are over the 8-sample mismatch set at each corner.
 | Pulse-width distortion (ps), stretch | at most 150 | 29 | 666 | 7 |
 | Supply current at 400 Mb/s (uA) | at most 400 | 126 | | |
 | Disabled current of the analog blocks (nA) | at most 200 | | | 99 |
+| Leakage of the logic as kit cells (nA), reported | | | | 1064 |
 | Self-bias settling after enable, from either rail (ns) | at most 10 | 0.86 | 3.65 | 0.53 |
 | PRBS7 bits of 127 after calibration | 127 | 127 | 80 | 127 |
 | Logic bench failures and reset unknowns | 0 | 0 and 0 | | |
@@ -86,7 +87,8 @@ Run the tests and the whole sign-off of every configuration in `signoff/`:
 
     make test
 
-`make test` builds the d_cosim library and the logic benches, runs pytest, runs `signoff run` on
+`make test` builds the d_cosim library, the logic benches and the logic's gate netlist (Yosys
+onto sg13g2_stdcell, written as SPICE by `scripts/gate_netlist.py` for the sleep bench), runs pytest, runs `signoff run` on
 each configuration and prints `signoff/pending`. CI runs the same through `.ci/run`.
 
 ## Layout of the project
