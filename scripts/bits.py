@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -267,3 +268,32 @@ def setup(args, record):
                   latency=None if args.latency_ns is None else args.latency_ns * 1e-9,
                   seed=args.seed, stop=None if args.stop_ns is None else args.stop_ns * 1e-9)
     return path, vdd, timing
+
+
+def post(figure, description, record, measure):
+    """Run a post script: read the record, measure it and print one figure.
+
+    measure(time, traces, vdd, timing, report) returns the value as it is to
+    be printed. A NoCorrectRun prints the figure as failed, so the bench's
+    other figures are kept.
+    """
+    args = options(description, record).parse_args()
+
+    def report(line):
+        print(f"{figure}: {line}", file=sys.stderr)
+
+    try:
+        path, vdd, timing = setup(args, record)
+        report(f"reading {path} at vdd {vdd} V")
+        time, traces = read_wrdata(path)
+        value = measure(time, traces, vdd, timing, report)
+    except NoCorrectRun as error:
+        report(f"no correct run: {error}")
+        print(f"{figure} = failed")
+        return 0
+    except Exception as error:
+        report(f"error: {error}")
+        return 1
+
+    print(f"{figure} = {value}")
+    return 0
