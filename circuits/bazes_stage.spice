@@ -17,10 +17,10 @@ xsign so inp ns vss sg13_lv_nmos w=6u l=0.13u ng=3     $ matches xbiasn
 
 * self-bias switches
 * These carry no DC current. They only charge the tail gates, so 2 um gives an RC of about 50 ps.
-xtgpn sb en pg vss sg13_lv_nmos w=2u l=0.13u
-xtgpp sb enb pg vdd sg13_lv_pmos w=2u l=0.13u
-xtgnn sb en ng vss sg13_lv_nmos w=2u l=0.13u
-xtgnp sb enb ng vdd sg13_lv_pmos w=2u l=0.13u
+xtgpn sb en pg vss sg13_lv_nmos w=2u l=0.13u      $ passes pg when sb is low
+xtgpp sb enb pg vdd sg13_lv_pmos w=2u l=0.13u     $ passes pg when sb is high
+xtgnn sb en ng vss sg13_lv_nmos w=2u l=0.13u      $ as xtgpn, for the smaller ng load
+xtgnp sb enb ng vdd sg13_lv_pmos w=2u l=0.13u     $ as xtgpp
 
 * sleep pulls and output clamp
 xpullp pg en vdd vdd sg13_lv_pmos w=0.5u l=0.13u       $ only holds pg against leakage

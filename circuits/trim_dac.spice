@@ -14,21 +14,21 @@ xsb sb to_sb_b drain vdd sg13_lv_pmos w=0.5u l=0.13u    $ switch, drops under 10
 .subckt trim_half pg vref to_so_b to_sb_b so sb vdd
 xtail tail pg vdd vdd sg13_lv_pmos w=0.3u l=0.13u       $ half of a unit
 xinput drain vref tail vdd sg13_lv_pmos w=0.6u l=0.13u  $ half of a unit
-xso so to_so_b drain vdd sg13_lv_pmos w=0.5u l=0.13u
-xsb sb to_sb_b drain vdd sg13_lv_pmos w=0.5u l=0.13u
+xso so to_so_b drain vdd sg13_lv_pmos w=0.5u l=0.13u    $ same switch as a unit, so so and sb see one load
+xsb sb to_sb_b drain vdd sg13_lv_pmos w=0.5u l=0.13u    $ same switch as a unit
 .ends
 
 * steering gate, low output turns a switch on
 .subckt trim_nand a b y vdd vss
-xpa y a vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xpb y b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xna y a mid vss sg13_lv_nmos w=0.3u l=0.13u
-xnb mid b vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpa y a vdd vdd sg13_lv_pmos w=0.3u l=0.13u    $ static code, small for leakage
+xpb y b vdd vdd sg13_lv_pmos w=0.3u l=0.13u    $ as xpa
+xna y a mid vss sg13_lv_nmos w=0.3u l=0.13u    $ drives at most eight switch gates, 4 fF
+xnb mid b vss vss sg13_lv_nmos w=0.3u l=0.13u  $ as xna
 .ends
 
 .subckt trim_inv a y vdd vss
-xp y a vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u
+xp y a vdd vdd sg13_lv_pmos w=0.3u l=0.13u     $ drives five NAND inputs, static code
+xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u     $ as xp
 .ends
 
 .subckt trim_dac sb so pg vref sign m3 m2 m1 m0 cal vdd vss
