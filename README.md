@@ -41,9 +41,11 @@ outputs reaches the analog blocks through a kit buffer.
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, simulated by
+All figures are from the schematic, simulated by
 `signoff run signoff/umbraslicer.toml` (the whole sign-off) unless a `signoff sim` run is named.
-Offsets after trim are over the 8-sample mismatch set at each corner.
+Offsets after trim are over the 8-sample mismatch set at each corner. The schematics carry plain
+capacitors on their longer nets as wire-load estimates, and the kit's sg13_lv subcircuits compute
+each device's junction areas from its width and finger count.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
