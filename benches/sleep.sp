@@ -8,7 +8,8 @@
 * supplies
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
-vlogic vlogic 0 {vdd}
+* The logic's supply ramps up after the operating point, because the gate netlist's latches stall it at ss and -20 C.
+vlogic vlogic 0 pwl(0 0 1n {vdd})
 
 * reference and pad through 50 ohm
 vvref vrefsrc 0 {vref}
@@ -30,8 +31,8 @@ xbm trimmag magsrc vddl 0 sg13g2_buf_1
 xdut pad vref out en cal trim4 trimmag trimmag trimmag trimmag vdd 0 umbraslicer_analog
 cload out 0 50f
 
-* the logic as kit cells on its own supply, reset at the start, clock stopped
-vrst rstsrc 0 pwl(0 0 2n 0 2.1n {vdd})
+* the logic as kit cells on its own supply, reset as it powers up, clock stopped
+vrst rstsrc 0 pwl(0 0 3n 0 3.1n {vdd})
 vclk clksrc 0 0
 vreq reqsrc 0 0
 xbrst rst rstsrc vddl 0 sg13g2_buf_1

@@ -99,3 +99,11 @@ Search ran on stored-code wakes
 
 Clearing the en synchroniser on en alone let the search run on wakes with cal_req low. Its
 asynchronous clear is now the latched request, so the search leaves reset only on a calibrating wake.
+
+Gate netlist stalled the sleep operating point
+----------------------------------------------
+
+With the logic's gate netlist in the sleep bench, the operating point at ss and -20 C failed and the
+transient fallback stopped with "timestep too small", because the 33 flip-flops and the request
+latch are bistable. The logic's own supply now ramps up over the first nanosecond, after the
+operating point, and rst_n is held low until 3 ns, so the logic powers up into reset.
