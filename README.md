@@ -52,15 +52,15 @@ each device's junction areas from its width and finger count.
 | Offset after calibration, worst of 8 samples (mV) | at most 4 | 0.75 | 0.49 | 1.10 |
 | Offset before trim, signed, 8 samples (mV), reported | | -3.95 to 5.95 | -4.54 to 1.81 | -0.43 to 13.8 |
 | Enable to first correct bit (us) | at most 1.5 | 1.10 | no correct run | 1.10 |
-| Enable to valid output, stored code (ns) | at most 15 | 0.56 | 0.86 | 0.42 |
+| Enable to valid output, stored code (ns) | at most 15 | 0.56 | 0.86 | 0.43 |
 | tpLH + tpHL at vref 0.6 V (ns) | at most 1.0 | 0.77 | 3.52 | 0.50 |
 | tpLH + tpHL at vref 0.55 V (ns) | at most 1.5 | 0.85 | 2.47 | 0.53 |
 | tpLH + tpHL at vref 0.65 V (ns) | at most 1.5 | 0.75 | no crossing | 0.47 |
 | Pulse-width distortion (ps), stretch | at most 150 | 29 | 666 | 7 |
 | Supply current at 400 Mb/s (uA) | at most 400 | 126 | | |
 | Disabled current of the analog blocks (nA) | at most 200 | | | 99 |
-| Leakage of the logic as kit cells (nA), reported | | | | 1064 |
-| Self-bias settling after enable, from either rail (ns) | at most 10 | 0.86 | 3.65 | 0.53 |
+| Leakage of the logic as kit cells (nA), reported | | | | 1164 |
+| Self-bias settling after enable, from either rail (ns) | at most 10 | 0.86 | 3.65 | 0.54 |
 | PRBS7 bits of 127 after calibration | 127 | 127 | 80 | 127 |
 | Logic bench failures and reset unknowns | 0 | 0 and 0 | | |
 
@@ -69,6 +69,10 @@ The trim bench gives a step of 1.41 to 1.58 mV at tt over the three reference le
 shorter direction, is 17.7 to 19.8 mV at tt, 7.6 to 9.1 mV at slow and 26.7 to 31.6 mV at fast.
 A `signoff sim signoff/umbraslicer.toml trim --corner tt` run puts the systematic offset at
 1.04 mV. The supply current at tt with codes +15 and -15 is 132 and 144 uA.
+
+The blocks alone, from their own benches in the same run: the input mux takes 72 ps (tpLH + tpHL)
+at tt, 176 ps at slow and 42 ps at fast against an 80 ps share, and leaks 27 nA at fast. The output
+driver takes 218, 319 and 153 ps against a 300 ps share.
 
 The slow corner is not met. At ss, 1.08 V and -20 C the PMOS inputs see no more than their
 threshold, and the stage draws about 4 uA. The model figure, the extracted rows and the logic's
