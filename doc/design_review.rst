@@ -90,7 +90,7 @@ typical corner. Work that waits for a later stage stands on the pending list.
      - medium
      - idd_analog_na adds every terminal (vdd, vref, pad) whose mean current flows inward, at each
        pad state.
-     - sleep at the fast corner: 86 to 118 nA.
+     - sleep at the fast corner: 80 to 99 nA over the three pad states.
    * - S3
      - en falling at the copy edge can leave a mixed stored code with ready high.
      - high
