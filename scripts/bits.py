@@ -114,12 +114,17 @@ def crossing(time, values, level, rising, after=None):
     return float(found[0]) if found.size else None
 
 
-def wake(time, ready, en, vdd):
-    """Return the last rise of en and the first rise of ready after it."""
+def enable_rise(time, en, vdd):
+    """Return the last rise of en through vdd/2."""
     rises = crossings(time, en, vdd / 2, rising=True)
     if not rises.size:
         raise RecordError("en never rises through vdd/2")
-    en_rise = float(rises[-1])
+    return float(rises[-1])
+
+
+def wake(time, ready, en, vdd):
+    """Return the last rise of en and the first rise of ready after it."""
+    en_rise = enable_rise(time, en, vdd)
     ready_rise = crossing(time, ready, vdd / 2, rising=True, after=en_rise)
     if ready_rise is None:
         raise RecordError(f"ready never rises through vdd/2 after en rises at {en_rise * 1e9:.3f} ns")
@@ -245,24 +250,29 @@ def options(description, record):
     return parser
 
 
+def run_folder(option="--record"):
+    """Return the run folder that the sign-off tool gives in SIGNOFF_DIR."""
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise RecordError(f"SIGNOFF_DIR is not set and no {option} was given")
+    return Path(os.environ["SIGNOFF_DIR"])
+
+
+def supply(given):
+    """Return the supply from an option, or else from SIGNOFF_VDD."""
+    if given is not None:
+        return given
+    if not os.environ.get("SIGNOFF_VDD"):
+        raise RecordError("SIGNOFF_VDD is not set and no --vdd was given")
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise RecordError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
+
+
 def setup(args, record):
     """Resolve the record path and vdd from the options or the environment."""
-    if args.record:
-        path = Path(args.record)
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / record
-    else:
-        raise RecordError("SIGNOFF_DIR is not set and no --record was given")
-
-    if args.vdd is not None:
-        vdd = args.vdd
-    elif os.environ.get("SIGNOFF_VDD"):
-        try:
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        except ValueError:
-            raise RecordError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
-    else:
-        raise RecordError("SIGNOFF_VDD is not set and no --vdd was given")
+    path = Path(args.record) if args.record else run_folder() / record
+    vdd = supply(args.vdd)
 
     timing = dict(t_start=args.t_start_ns * 1e-9, ui=args.ui_ns * 1e-9, edge=args.edge_ns * 1e-9,
                   latency=None if args.latency_ns is None else args.latency_ns * 1e-9,

@@ -2,7 +2,6 @@
 # Wake and start-up settling times
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -51,24 +50,16 @@ def last_outside(time, values, low, high, start, stop):
     return float(times[last] + fraction * (times[last + 1] - times[last]))
 
 
-def enable_time(time, en, vdd):
-    """Return the last rising crossing of en through vdd/2."""
-    rises = bits.crossings(time, en, vdd / 2, rising=True)
-    if len(rises) == 0:
-        raise bits.RecordError("en never rises")
-    return float(rises[-1])
-
-
 def wake_valid(time, out, en, vdd, high):
     """Return seconds from en to the last moment out is outside 10% to 90% of its correct level."""
-    start = enable_time(time, en, vdd)
+    start = bits.enable_rise(time, en, vdd)
     low, top = (0.9 * vdd, np.inf) if high else (-np.inf, 0.1 * vdd)
     return last_outside(time, out, low, top, start, start + WAKE_WINDOW) - start
 
 
 def startup_settle(time, node, en, vdd):
     """Return seconds from en to the last moment node is 10 mV or more from its final value."""
-    start = enable_time(time, en, vdd)
+    start = bits.enable_rise(time, en, vdd)
     final = float(node[-1])
     return last_outside(time, node, final - SETTLE_BAND, final + SETTLE_BAND, start, float(time[-1])) - start
 
@@ -85,16 +76,8 @@ def main(argv=None):
 
     lines = []
     try:
-        folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or "")
-        if not (args.folder or os.environ.get("SIGNOFF_DIR")):
-            raise bits.RecordError("SIGNOFF_DIR is not set and no --folder was given")
-        if args.vdd is not None:
-            vdd = args.vdd
-        else:
-            try:
-                vdd = float(os.environ["SIGNOFF_VDD"])
-            except (KeyError, ValueError):
-                raise bits.RecordError("SIGNOFF_VDD is missing or not a number and no --vdd was given") from None
+        folder = Path(args.folder) if args.folder else bits.run_folder("--folder")
+        vdd = bits.supply(args.vdd)
 
         # measure each case
         if args.bench == "wake":
