@@ -7,8 +7,9 @@ xenb enb en vdd vss sg13g2_inv_1
 xcalb calb cal vdd vss sg13g2_inv_1
 
 * blocks
-xmux pad vref inp inm en enb cal calb vdd vss input_mux
-xstage inp inm sb so pg ng en enb vdd vss bazes_stage
-xdac sb so pg vref trim4 trim3 trim2 trim1 trim0 cal vdd vss trim_dac
+xmux pad vref inp inm en enb cal calb nw vdd vss input_mux
+xstage inp inm sb sb so pg ng nw en enb vdd vss bazes_stage
+xdac sb so pg nw vref trim4 trim3 trim2 trim1 trim0 cal vdd vss trim_dac
+xwell nw en enb vdd vss well_bias
 xdriver so out vdd vss output_driver
 .ends

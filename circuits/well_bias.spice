@@ -1,0 +1,38 @@
+* Well bias of the stage's PMOS half
+
+.subckt well_bias nw en enb vdd vss
+
+* bias, one PMOS diode below vdd
+xdiode nw nw vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ near 0.3 uA a square at slow, where the level and its fall with temperature balance
+xsink nw en foot vss sg13_lv_nmos w=0.55u l=4u        $ 15 uA at slow, 10 uA at ss 85 C, 19 uA at tt, for the diode's 1/gm
+
+* wake boost
+xboost nw boost foot vss sg13_lv_nmos w=0.6u l=0.13u  $ slews nw in about 1.5 ns at slow
+xfoot foot en vss vss sg13_lv_nmos w=1u l=0.13u       $ short, so it leaks little in sleep and stacks under the sink and boost
+
+* boost release, sensed on a small copy of the diode
+* The copy sits in nw at about the diode's current density. Its forward-biased well lowers its threshold, so it
+* ends the boost shortly before nw reaches its level. The boost holds sensed down, so the release latches and the
+* copy draws no current once the boost is off.
+xsense sensed nw vdd nw sg13_lv_pmos w=1u l=0.13u      $ diode's type and length, so the release follows its level
+xsensen sensed en hold vss sg13_lv_nmos w=0.15u l=6u    $ about 3 uA while boosting, sets the release
+xhold hold boost vss vss sg13_lv_nmos w=0.15u l=0.13u    $ small, so it loads the boost gate little
+xreset sensed enb vss vss sg13_lv_nmos w=0.15u l=0.13u  $ clears the latch in sleep
+
+* boost gate, en and not sensed
+xnorpa norp enb vdd vdd sg13_lv_pmos w=0.3u l=0.13u      $ raises the boost gate in under 0.3 ns
+xnorpb boost sensed norp vdd sg13_lv_pmos w=0.3u l=0.13u  $ as xnorpa
+xnorna boost enb vss vss sg13_lv_nmos w=0.15u l=0.13u     $ minimum, only holds the boost off
+xnornb boost sensed vss vss sg13_lv_nmos w=0.15u l=0.13u  $ minimum, light load on sensed
+
+* hold against the stage's drains
+* Each so edge kicks nw through the drain junctions on so. A larger cap lowers the kick but slows the settling
+* after wake, and this one balances the two. It sits from nw to vdd, so it holds no voltage and leaks nothing in sleep.
+xdecap vdd nw vdd vdd sg13_lv_pmos w=16u l=1u ng=8    $ 0.15 to 0.17 pF awake, about the stage's and DAC's wells
+
+* sleep, well at vdd
+xsleep nw en vdd vdd sg13_lv_pmos w=1u l=0.13u       $ enough to lift nw in sleep, small so its gate loads en little
+
+* wire load, estimate
+cwnw nw vss 20f
+.ends
