@@ -6,6 +6,12 @@
 .param vdd=1.2 vref=0.6
 .csparam level={vdd}
 
+* receiver first
+* It takes the first mismatch draws of a seed, so sample N here is the same
+* receiver as sample N of the trip bench.
+xdut pad vref out en cal trim4 trim3 trim2 trim1 trim0 vdd 0 umbraslicer_analog
+cload out 0 50f
+
 * supplies, the logic and bench cells on their own
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
@@ -26,6 +32,7 @@ vrst rstsrc 0 pwl(0 0 2n 0 2.1n {vdd})
 ven ensrc 0 pwl(0 0 5n 0 5.1n {vdd} 270n {vdd} 270.1n 0 351n 0 351.1n {vdd})
 vreq reqsrc 0 pwl(0 0 280n 0 280.1n {vdd})
 vclk clksrc 0 pulse(0 {vdd} 0 0.1n 0.1n 24.9n 50n)
+xbclk clk clksrc vddl 0 sg13g2_buf_1
 vsel selsrc 0 pwl(0 {vdd} 275n {vdd} 275.1n 0)
 vsign signsrc 0 pwl(0 {vdd} 140n {vdd} 140.1n 0)
 vmag magsrc 0 0
@@ -35,16 +42,12 @@ xbsign benchsign signsrc vddl 0 sg13g2_buf_1
 xbmag benchmag magsrc vddl 0 sg13g2_buf_1
 
 * logic, and kit muxes that let the bench force a code before calibration
-xlogic clksrc rstsrc en reqsrc out logic4 logic3 logic2 logic1 logic0 cal ready vddl 0 umbraslicer_logic
+xlogic clk rstsrc en reqsrc out logic4 logic3 logic2 logic1 logic0 cal ready vddl 0 umbraslicer_logic
 xsel4 trim4 logic4 benchsign sel vddl 0 sg13g2_mux2_1
 xsel3 trim3 logic3 benchmag sel vddl 0 sg13g2_mux2_1
 xsel2 trim2 logic2 benchmag sel vddl 0 sg13g2_mux2_1
 xsel1 trim1 logic1 benchmag sel vddl 0 sg13g2_mux2_1
 xsel0 trim0 logic0 benchmag sel vddl 0 sg13g2_mux2_1
-
-* receiver and its next stage
-xdut pad vref out en cal trim4 trim3 trim2 trim1 trim0 vdd 0 umbraslicer_analog
-cload out 0 50f
 
 .control
 tran 50p 2020n
@@ -78,6 +81,12 @@ meas tran tready when v(ready)=$&half rise=1 from=300n
 meas tran qpad integ i(vramp) from=tcal to=tready
 let charge = abs(qpad)*1e15
 echo "pad_charge_fc = $&charge"
+
+* inp held at vref while calibrating
+let inp_offset = abs(v(xdut.inp) - v(vref))
+meas tran inpmax max inp_offset from=tcal to=tready
+let excursion = inpmax*1000
+echo "inp_excursion_mv = $&excursion"
 meas tran calmax max v(cal) from=300n to=350n
 echo "cal_asleep_v = $&calmax"
 

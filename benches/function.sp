@@ -19,10 +19,11 @@ vrst rstsrc 0 pwl(0 0 2n 0 2.1n {vdd})
 ven ensrc 0 pwl(0 0 51n 0 51.1n {vdd})
 vreq reqsrc 0 {vdd}
 vclk clksrc 0 pulse(0 {vdd} 0 0.1n 0.1n 24.9n 50n)
+xbclk clk clksrc vddl 0 sg13g2_buf_1
 xben en ensrc vddl 0 sg13g2_buf_1
 
 * logic and receiver
-xlogic clksrc rstsrc en reqsrc out trim4 trim3 trim2 trim1 trim0 cal ready vddl 0 umbraslicer_logic
+xlogic clk rstsrc en reqsrc out trim4 trim3 trim2 trim1 trim0 cal ready vddl 0 umbraslicer_logic
 xdut pad vref out en cal trim4 trim3 trim2 trim1 trim0 vdd 0 umbraslicer_analog
 cload out 0 50f
 

@@ -39,7 +39,7 @@ echo "sb_start_low_v = $&sblow_start"
 echo "sb_start_high_v = $&sbhigh_start"
 
 * records for the settling measurement
-wrdata startup_low.dat v(xlow.sb) v(en)
-wrdata startup_high.dat v(xhigh.sb) v(en)
+wrdata startup_low.dat v(xlow.sb) v(en) v(xlow.nw)
+wrdata startup_high.dat v(xhigh.sb) v(en) v(xhigh.nw)
 .endc
 .end

@@ -61,18 +61,18 @@ echo "trip_code15_mv = $&t15"
 alter vmag dc = 0
 alter vpad dc = $pad_high
 tran 10p 56n
-wrdata wake_high.dat v(out) v(en)
+wrdata wake_high.dat v(out) v(en) v(xdut.nw)
 
 * wake, pad 150 mV below vref
 alter vmag dc = 0
 alter vpad dc = $pad_low
 tran 10p 56n
-wrdata wake_low.dat v(out) v(en)
+wrdata wake_low.dat v(out) v(en) v(xdut.nw)
 
 * wake, code +15 stored, pad midway between the trip points of +0 and +15
 alter vmag dc = $&level
 alter vpad dc = $pad_mid
 tran 10p 56n
-wrdata wake_code15.dat v(out) v(en)
+wrdata wake_code15.dat v(out) v(en) v(xdut.nw)
 .endc
 .end

@@ -58,14 +58,19 @@ def wake_valid(time, out, en, vdd, high):
 
 
 def startup_settle(time, node, en, vdd):
-    """Return seconds from en to the last moment node is 10 mV or more from its final value."""
+    """Return seconds from en to the last moment node is 10 mV or more from its final value.
+
+    The final value is the node's last sample, so the record must run on
+    until the node has settled.
+    """
     start = bits.enable_rise(time, en, vdd)
     final = float(node[-1])
     return last_outside(time, node, final - SETTLE_BAND, final + SETTLE_BAND, start, float(time[-1])) - start
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Print valid_ns of the wake bench or settle_ns of the start-up bench.")
+    parser = argparse.ArgumentParser(description="Print valid_ns of the wake bench or settle_ns of the start-up bench,"
+                                     " and nw_settle_ns of the well for each case.")
     parser.add_argument("bench", choices=("wake", "startup"))
     parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, help="supply in volts (default $SIGNOFF_VDD)")
@@ -75,6 +80,7 @@ def main(argv=None):
         print(f"settle: {text}", file=sys.stderr)
 
     lines = []
+    wells = []
     try:
         folder = Path(args.folder) if args.folder else bits.run_folder("--folder")
         vdd = bits.supply(args.vdd)
@@ -83,7 +89,8 @@ def main(argv=None):
         if args.bench == "wake":
             for name, high in WAKE_CASES:
                 report(f"reading {folder / name}, out must be {'high' if high else 'low'}")
-                time, traces = bits.read_wrdata(folder / name, ("out", "en"))
+                time, traces = bits.read_wrdata(folder / name, ("out", "en", "nw"))
+                wells.append(f"nw_settle_ns = {startup_settle(time, traces['nw'], traces['en'], vdd) * 1e9:.4f}")
                 try:
                     lines.append(f"valid_ns = {wake_valid(time, traces['out'], traces['en'], vdd, high) * 1e9:.4f}")
                 except WrongAtEnd as error:
@@ -92,13 +99,14 @@ def main(argv=None):
         else:
             for name in STARTUP_CASES:
                 report(f"reading {folder / name}")
-                time, traces = bits.read_wrdata(folder / name, ("sb", "en"))
+                time, traces = bits.read_wrdata(folder / name, ("sb", "en", "nw"))
                 lines.append(f"settle_ns = {startup_settle(time, traces['sb'], traces['en'], vdd) * 1e9:.4f}")
+                wells.append(f"nw_settle_ns = {startup_settle(time, traces['nw'], traces['en'], vdd) * 1e9:.4f}")
     except Exception as error:
         report(f"error: {error}")
         return 1
 
-    print("\n".join(lines))
+    print("\n".join(lines + wells))
     return 0
 
 

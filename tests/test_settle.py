@@ -104,6 +104,28 @@ def test_window_outside_record():
         settle.last_outside(TIME, EN, 0, 1, 50 * NS, 70 * NS)
 
 
+def well(tau_ns, start=1.2, final=0.75):
+    """Return a well that leaves start at en and settles on final with a time constant."""
+    return np.where(TIME < EN_HALF, start, final + (start - final) * np.exp(-(TIME - EN_HALF) / (tau_ns * NS)))
+
+
+def well_settle_ns(tau_ns, start=1.2, final=0.75):
+    return tau_ns * np.log(abs(start - final) / 0.01)
+
+
+def test_well_settles_from_vdd():
+    # 0.45 V down with 2 ns: within 10 mV after 2 ns * ln(45)
+    seconds = settle.startup_settle(TIME, well(2), EN, VDD)
+    assert seconds == pytest.approx(well_settle_ns(2) * NS, rel=2e-3)
+
+
+def test_well_overshoot_counts():
+    # a dip 30 mV below the final value at 25 ns holds the answer past it
+    dip = 0.03 * np.interp(TIME, [24.9 * NS, 25 * NS, 25.1 * NS], [0, 1, 0])
+    seconds = settle.startup_settle(TIME, well(2) - dip, EN, VDD)
+    assert 25 * NS - EN_HALF < seconds < 25.1 * NS - EN_HALF
+
+
 # Post script
 
 def run(folder, *args, vdd="1.2"):
@@ -117,25 +139,42 @@ def run(folder, *args, vdd="1.2"):
 
 
 def test_wake_post(tmp_path):
-    write(tmp_path / "wake_high.dat", edge(7 * NS), EN)
-    write(tmp_path / "wake_low.dat", np.zeros_like(TIME), EN)
-    write(tmp_path / "wake_code15.dat", edge(6 * NS), EN)
+    write(tmp_path / "wake_high.dat", edge(7 * NS), EN, well(1))
+    write(tmp_path / "wake_low.dat", np.zeros_like(TIME), EN, well(2))
+    write(tmp_path / "wake_code15.dat", edge(6 * NS), EN, well(4))
     result = run(tmp_path, "wake")
     assert result.returncode == 0, result.stderr
-    assert result.stdout.split("\n")[:2] == ["valid_ns = 2.0300", "valid_ns = 0.0000"]
-    assert result.stdout.split("\n")[2] == "valid_ns = failed"
+    lines = result.stdout.splitlines()
+    assert lines[:2] == ["valid_ns = 2.0300", "valid_ns = 0.0000"]
+    assert lines[2] == "valid_ns = failed"
+    names = [line.split(" = ")[0] for line in lines[3:]]
+    values = [float(line.split(" = ")[1]) for line in lines[3:]]
+    assert names == ["nw_settle_ns"] * 3
+    assert values == pytest.approx([well_settle_ns(tau) for tau in (1, 2, 4)], abs=2e-3)
 
 
 def test_startup_post(tmp_path):
     sb = np.where(TIME < EN_HALF, 0.0, 0.6 - 0.5 * np.exp(-(TIME - EN_HALF) / (2 * NS)))
-    write(tmp_path / "startup_low.dat", sb, EN)
-    write(tmp_path / "startup_high.dat", 1.2 - sb, EN)
+    write(tmp_path / "startup_low.dat", sb, EN, well(1))
+    write(tmp_path / "startup_high.dat", 1.2 - sb, EN, well(3))
     result = run(tmp_path, "startup")
     assert result.returncode == 0, result.stderr
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
     values = [float(line.split(" = ")[1]) for line in result.stdout.splitlines()]
-    assert names == ["settle_ns", "settle_ns"]
-    assert values == pytest.approx([2 * np.log(50)] * 2, abs=2e-4)
+    assert names == ["settle_ns", "settle_ns", "nw_settle_ns", "nw_settle_ns"]
+    assert values[:2] == pytest.approx([2 * np.log(50)] * 2, abs=2e-4)
+    assert values[2:] == pytest.approx([well_settle_ns(1), well_settle_ns(3)], abs=2e-3)
+
+
+def test_startup_post_keeps_case_order(tmp_path):
+    # the slower well in the other case: each value stays with its own case
+    sb = np.where(TIME < EN_HALF, 0.0, 0.6 - 0.5 * np.exp(-(TIME - EN_HALF) / (2 * NS)))
+    write(tmp_path / "startup_low.dat", sb, EN, well(3))
+    write(tmp_path / "startup_high.dat", 1.2 - sb, EN, well(1))
+    result = run(tmp_path, "startup")
+    assert result.returncode == 0, result.stderr
+    values = [float(line.split(" = ")[1]) for line in result.stdout.splitlines()]
+    assert values[2:] == pytest.approx([well_settle_ns(3), well_settle_ns(1)], abs=2e-3)
 
 
 def test_post_fails_on_bad_input(tmp_path):
@@ -146,4 +185,15 @@ def test_post_fails_on_bad_input(tmp_path):
     result = run(tmp_path, "startup")
     assert result.returncode != 0 and result.stdout == ""
     assert run(tmp_path, "startup", vdd=None).returncode != 0
+
+    # records without the well's column
+    sb = np.where(TIME < EN_HALF, 0.0, 0.6 - 0.5 * np.exp(-(TIME - EN_HALF) / (2 * NS)))
+    write(tmp_path / "startup_low.dat", sb, EN)
+    write(tmp_path / "startup_high.dat", 1.2 - sb, EN)
+    result = run(tmp_path, "startup")
+    assert result.returncode != 0 and result.stdout == ""
+    for name in ("wake_high.dat", "wake_low.dat", "wake_code15.dat"):
+        write(tmp_path / name, edge(7 * NS), EN)
+    result = run(tmp_path, "wake")
+    assert result.returncode != 0 and result.stdout == ""
     assert run(None, "startup").returncode != 0
