@@ -37,8 +37,8 @@ def test_logic_bench_passes():
 
 
 def test_bench_catches_inverted_sign(tmp_path):
-    # Copy the logic and its bench, then plant the fault
-    for folder in ("rtl", "tests/logic"):
+    # Copy the logic, its bench and the trim sign run, then plant the fault
+    for folder in ("rtl", "tests/logic", "tests/cases", "circuits"):
         shutil.copytree(ROOT / folder, tmp_path / folder)
     shutil.copy(ROOT / "Makefile", tmp_path / "Makefile")
     with open(SIGN_FAULT) as patch_file:
@@ -66,3 +66,39 @@ def test_cosim_smoke():
     assert abs(values["smoke_ready_lag_ns"]) < 0.1
     assert values["smoke_wake_cal_max_v"] < 0.1
     assert values["smoke_wake_ready_v"] > 1.1
+
+
+def run_bench(sign_file):
+    run(["make", "-s", "logic-build"], ROOT)
+    command = [str(ROOT / "build" / "logic" / "bench" / "Vumbraslicer_cal"), str(sign_file)]
+    print(f"running {' '.join(command)}", flush=True)
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
+
+
+def test_bench_takes_sign_from_file(tmp_path):
+    # Swapped trip points claim that sign = 1 lowers the trip point, which the logic does not expect
+    sign_file = tmp_path / "trim_sign.txt"
+    sign_file.write_text("trip_plus1_mv = 1.2\ntrip_minus0_mv = 4.2\n")
+    result = run_bench(sign_file)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "sign = 1 lowers the trip point" in result.stdout
+    assert int(re.search(r"^failures = (\d+)$", result.stdout, re.M).group(1)) > 0
+
+    sign_file.write_text("trip_plus1_mv = 4.2\ntrip_minus0_mv = 1.2\n")
+    result = run_bench(sign_file)
+    assert "sign = 1 raises the trip point" in result.stdout
+    assert re.search(r"^failures = 0$", result.stdout, re.M)
+
+
+def test_bench_fails_without_sign(tmp_path):
+    # A missing file, a garbled number, a missing figure and trip points too close to tell
+    cases = {"missing.txt": None,
+             "garbled.txt": "trip_plus1_mv = 4.2x\ntrip_minus0_mv = 1.2\n",
+             "half.txt": "trip_plus1_mv = 4.2\n",
+             "close.txt": "trip_plus1_mv = 1.3\ntrip_minus0_mv = 1.2\n"}
+    for name, text in cases.items():
+        if text is not None:
+            (tmp_path / name).write_text(text)
+        result = run_bench(tmp_path / name)
+        assert result.returncode != 0, f"{name}: {result.stdout}"
+        assert "failures = " not in result.stdout

@@ -1,8 +1,13 @@
 // Calibration logic testbench
 
+#include <cmath>
 #include <cstdarg>
 #include <cstdio>
 #include <cstdlib>
+#include <cstring>
+#include <fstream>
+#include <sstream>
+#include <string>
 #include <vector>
 
 #include "Vumbraslicer_cal.h"
@@ -21,6 +26,14 @@ constexpr int kTimeoutCycles = 60;
 constexpr int kPeriodNs = 50;
 constexpr int kPrintedFailures = 25;
 constexpr unsigned kPlusZero = 0x10;
+
+// Trip points at codes +1 and -0 are two steps apart. A difference under a
+// quarter of that can't be told from a dead DAC, so the sign is not taken.
+constexpr double kSignMinimumMv = 0.5;
+
+// +1 when sign = 1 raises the trip point, -1 when it lowers it, read from
+// the transistor run before any check
+int trim_direction = 0;
 
 int signed_steps(unsigned code) {
     const int magnitude = code & 0xf;
@@ -70,7 +83,7 @@ class Bench {
         const int sign = (dut_->trim >> 4) & 1;
         const int magnitude = dut_->trim & 0xf;
         const int half = dut_->cal ? 0 : kHalfStep;
-        const int trip = offset + (sign ? 1 : -1) * (magnitude * kStep + half);
+        const int trip = offset + trim_direction * (sign ? 1 : -1) * (magnitude * kStep + half);
         const int input = dut_->cal ? 0 : data;
         return input > trip ? 1 : 0;
     }
@@ -172,13 +185,58 @@ class Bench {
 bool inside_range(int offset) { return std::abs(offset) <= kTrimLimit; }
 
 int residual(int offset, unsigned code) {
-    return offset + (code & 0x10 ? 1 : -1) * ((int)(code & 0xf) * kStep + kHalfStep);
+    return offset + trim_direction * (code & 0x10 ? 1 : -1) * ((int)(code & 0xf) * kStep + kHalfStep);
 }
 
 bool code_correct(int offset, unsigned code) {
     if (inside_range(offset)) return std::abs(residual(offset, code)) <= kHalfStep;
-    const unsigned saturated = offset < 0 ? 0x1f : 0x0f;
+    const unsigned saturated = offset * trim_direction < 0 ? 0x1f : 0x0f;
     return code == saturated;
+}
+
+// Read one "name = number" line of the trim sign run
+bool read_figure(const std::string& text, const char* name, double& value) {
+    std::istringstream lines(text);
+    std::string line;
+    int found = 0;
+    const std::string prefix = std::string(name) + " = ";
+    while (std::getline(lines, line)) {
+        if (line.compare(0, prefix.size(), prefix) != 0) continue;
+        const char* start = line.c_str() + prefix.size();
+        char* end = nullptr;
+        value = std::strtod(start, &end);
+        if (end == start || *end != '\0' || !std::isfinite(value)) return false;
+        ++found;
+    }
+    return found == 1;
+}
+
+// Take the trim sign from the trip points of the transistor run
+// Returns false with a message when the file is missing or garbled.
+bool read_trim_sign(const char* path) {
+    std::ifstream file(path);
+    if (!file) {
+        std::printf("trim sign: cannot read %s\n", path);
+        return false;
+    }
+    std::stringstream text;
+    text << file.rdbuf();
+    double plus1 = 0;
+    double minus0 = 0;
+    if (!read_figure(text.str(), "trip_plus1_mv", plus1) ||
+        !read_figure(text.str(), "trip_minus0_mv", minus0)) {
+        std::printf("trim sign: %s must hold trip_plus1_mv and trip_minus0_mv once each\n", path);
+        return false;
+    }
+    if (std::fabs(plus1 - minus0) < kSignMinimumMv) {
+        std::printf("trim sign: codes +1 and -0 trip at %.3f and %.3f mV, too close to tell the sign\n",
+                    plus1, minus0);
+        return false;
+    }
+    trim_direction = plus1 > minus0 ? 1 : -1;
+    std::printf("trim sign: code +1 trips at %+.3f mV and -0 at %+.3f mV about vref, so sign = 1 %s"
+                " the trip point\n", plus1, minus0, trim_direction > 0 ? "raises" : "lowers");
+    return true;
 }
 
 // Residual sweep over +-16 steps (R1) and cycle count
@@ -399,6 +457,11 @@ void request_changes(Bench& bench) {
 
 int main(int argc, char** argv) {
     Verilated::commandArgs(argc, argv);
+    if (argc != 2) {
+        std::printf("usage: %s TRIM_SIGN_FILE\n", argv[0]);
+        return 1;
+    }
+    if (!read_trim_sign(argv[1])) return 1;
     Bench bench;
     int worst_cycles = 0;
 
