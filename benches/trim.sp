@@ -1,7 +1,7 @@
 * umbraslicer trim bench
 
 .include circuits/umbraslicer_analog.spice
-.param vdd=1.2 vref=0.6 span=0.06 ramp=120n
+.param vdd=1.2 vref=0.6 span=0.1 ramp=200n
 .csparam level={vdd}
 
 * supplies
@@ -43,7 +43,7 @@ alter vmag3 dc = $&level
 alter vmag2 dc = $&level
 alter vmag1 dc = $&level
 alter vmag0 dc = $&level
-tran 0.1n 245n
+tran 0.1n 405n
 meas tran tup when v(out)=$&half rise=1
 meas tran tdown when v(out)=$&half fall=1
 meas tran padup find v(pad) at=tup
@@ -57,7 +57,7 @@ alter vmag3 dc = 0
 alter vmag2 dc = 0
 alter vmag1 dc = 0
 alter vmag0 dc = $&level
-tran 0.1n 245n
+tran 0.1n 405n
 meas tran tup when v(out)=$&half rise=1
 meas tran tdown when v(out)=$&half fall=1
 meas tran padup find v(pad) at=tup
@@ -71,7 +71,7 @@ alter vmag3 dc = 0
 alter vmag2 dc = 0
 alter vmag1 dc = 0
 alter vmag0 dc = 0
-tran 0.1n 245n
+tran 0.1n 405n
 meas tran tup when v(out)=$&half rise=1
 meas tran tdown when v(out)=$&half fall=1
 meas tran padup find v(pad) at=tup
@@ -85,7 +85,7 @@ alter vmag3 dc = 0
 alter vmag2 dc = 0
 alter vmag1 dc = 0
 alter vmag0 dc = 0
-tran 0.1n 245n
+tran 0.1n 405n
 meas tran tup when v(out)=$&half rise=1
 meas tran tdown when v(out)=$&half fall=1
 meas tran padup find v(pad) at=tup
@@ -99,7 +99,7 @@ alter vmag3 dc = 0
 alter vmag2 dc = 0
 alter vmag1 dc = 0
 alter vmag0 dc = $&level
-tran 0.1n 245n
+tran 0.1n 405n
 meas tran tup when v(out)=$&half rise=1
 meas tran tdown when v(out)=$&half fall=1
 meas tran padup find v(pad) at=tup
@@ -113,7 +113,7 @@ alter vmag3 dc = $&level
 alter vmag2 dc = $&level
 alter vmag1 dc = $&level
 alter vmag0 dc = $&level
-tran 0.1n 245n
+tran 0.1n 405n
 meas tran tup when v(out)=$&half rise=1
 meas tran tdown when v(out)=$&half fall=1
 meas tran padup find v(pad) at=tup
