@@ -11,7 +11,7 @@ OSDI_DIR  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 SHELL       := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 
-.PHONY: all cosim cosim-smoke logic-bench logic-build synth includes function test signoff clean
+.PHONY: all cosim cosim-smoke logic-bench logic-build synth includes function test signoff mismatch calib-sample clean
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -48,6 +48,61 @@ includes:
 # Main job, the receiver calibrating and slicing PRBS7 at the typical corner
 function: cosim
 	signoff sim signoff/umbraslicer.toml function --corner tt
+
+# Mismatch record of the untrimmed trip point
+# Sample N of every corner is drawn with seed N, so the record and
+# calib-sample agree without a --seed.
+MISMATCH_CONFIG  ?= signoff/umbraslicer.toml
+MISMATCH_CORNERS ?= tt slow fast
+MISMATCH_SAMPLES ?= 300
+MISMATCH_JOBS    ?= 8
+MISMATCH_DIR     ?= build/mismatch
+MISMATCH_DOC     ?= doc/mismatch.rst
+
+mismatch:
+	@mkdir -p $(MISMATCH_DIR)
+	@for corner in $(MISMATCH_CORNERS); do \
+		echo "mismatch: $(MISMATCH_SAMPLES) samples of trip at $$corner"; \
+		signoff sim $(MISMATCH_CONFIG) trip --corner $$corner --samples $(MISMATCH_SAMPLES) \
+			--out $(MISMATCH_DIR)/$$corner -j $(MISMATCH_JOBS) > $(MISMATCH_DIR)/$$corner.log 2>&1 \
+			|| { tail -20 $(MISMATCH_DIR)/$$corner.log; exit 1; }; \
+		echo "mismatch: trim range at $$corner"; \
+		signoff sim $(MISMATCH_CONFIG) trim --corner $$corner --at vref=0.6 \
+			--out $(MISMATCH_DIR)/trim_$$corner -j 1 > $(MISMATCH_DIR)/trim_$$corner.log 2>&1 \
+			|| { tail -20 $(MISMATCH_DIR)/trim_$$corner.log; exit 1; }; \
+	done
+	@python3 scripts/mismatch.py record --samples $(MISMATCH_SAMPLES) \
+		--command-line "make mismatch MISMATCH_CORNERS='$(MISMATCH_CORNERS)' MISMATCH_SAMPLES=$(MISMATCH_SAMPLES)" \
+		--output $(MISMATCH_DOC) \
+		$(foreach corner,$(MISMATCH_CORNERS),$(corner)=$(MISMATCH_DIR)/$(corner)/spec/values.csv) \
+		$(foreach corner,$(MISMATCH_CORNERS),--trim $(corner)=$(MISMATCH_DIR)/trim_$(corner)/spec/values.csv)
+
+# One mismatch sample of the calib bench
+# signoff runs the nominal deck, which then gets the kit's mismatch sections
+# and the sample's seed, as signoff gives them to a sample, and runs again
+# with the first-bit measurement after it.
+CORNER           ?= slow
+CALIB_SAMPLE_DIR ?= build/calib_sample
+SAMPLE_DIR       := $(CALIB_SAMPLE_DIR)/$(CORNER)
+
+calib-sample: cosim
+	@test -n "$(SAMPLE)" || { echo "calib-sample: give SAMPLE=N, the sample's seed"; exit 1; }
+	@echo "calib-sample: nominal calib at $(CORNER)"
+	@mkdir -p $(dir $(SAMPLE_DIR))
+	@signoff sim $(MISMATCH_CONFIG) calib --corner $(CORNER) --samples 0 --out $(SAMPLE_DIR) -j 1 \
+		> $(SAMPLE_DIR).log 2>&1 || { tail -20 $(SAMPLE_DIR).log; exit 1; }
+	@rm -rf $(SAMPLE_DIR)/sample_$(SAMPLE)
+	@mkdir -p $(SAMPLE_DIR)/sample_$(SAMPLE)
+	@cp $(SAMPLE_DIR)/spec/calib/$(CORNER)_vref_0.6/cells.spice $(SAMPLE_DIR)/sample_$(SAMPLE)/
+	@python3 scripts/mismatch.py sample --deck $(SAMPLE_DIR)/spec/calib/$(CORNER)_vref_0.6/run.sp \
+		--seed $(SAMPLE) --output $(SAMPLE_DIR)/sample_$(SAMPLE)/run.sp
+	@echo "calib-sample: sample $(SAMPLE) of calib at $(CORNER)"
+	@cd $(SAMPLE_DIR)/sample_$(SAMPLE) && SPICE_USERINIT_DIR=$(abspath $(SAMPLE_DIR))/spice \
+		ngspice -b run.sp > run.log 2>&1 || { tail -30 run.log; exit 1; }
+	@grep -E '^(offset_|code_after|pad_charge|inp_excursion)' $(SAMPLE_DIR)/sample_$(SAMPLE)/run.log
+	@SIGNOFF_DIR=$(SAMPLE_DIR)/sample_$(SAMPLE) \
+		SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $(SAMPLE_DIR)/sample_$(SAMPLE)/run.sp | head -1) \
+		python3 scripts/first_bit.py --t-start-ns 300 --stop-ns 1887.5
 
 # Tests, then the whole sign-off of every configuration
 test: all
@@ -105,9 +160,34 @@ $(LOGIC_DIR)/reset_test.vvp: $(RTL) tests/logic/reset_test.sv
 	@mkdir -p $(LOGIC_DIR)
 	@iverilog -g2012 -Wall -o $@ -s reset_test tests/logic/reset_test.sv $(RTL)
 
-logic-bench: $(LOGIC_DIR)/bench/Vumbraslicer_cal $(LOGIC_DIR)/reset_test.vvp
+# Trim sign for the logic bench's slicer model
+# A DC run of the receiver at tt on the kit's typical models, at codes +1
+# and -0. The bench reads the two trip points from trim_sign.txt.
+TRIM_SIGN_DIR := $(LOGIC_DIR)/trim_sign
+MODELS        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+CIRCUITS      := $(wildcard circuits/*.spice)
+
+$(TRIM_SIGN_DIR)/trim_sign.txt: tests/cases/trim_sign.sp $(CIRCUITS)
+	@echo "trim sign: running ngspice on tests/cases/trim_sign.sp at tt"
+	@rm -rf $(TRIM_SIGN_DIR)
+	@mkdir -p $(TRIM_SIGN_DIR)
+	@printf 'set num_threads=1\nset ng_nomodcheck\nosdi %s/psp103.osdi\nosdi %s/r3_cmc.osdi\n' \
+		$(OSDI_DIR) $(OSDI_DIR) > $(TRIM_SIGN_DIR)/.spiceinit
+	@{ printf '.lib %s/cornerMOSlv.lib mos_tt\n.lib %s/cornerRES.lib res_typ\n.lib %s/cornerCAP.lib cap_typ\n' \
+		$(MODELS) $(MODELS) $(MODELS); printf '.include %s\n' $(CELL_SPICE) $(abspath $(CIRCUITS)); } \
+		> $(TRIM_SIGN_DIR)/header.spice
+	@cp tests/cases/trim_sign.sp $(TRIM_SIGN_DIR)/trim_sign.sp
+	@cd $(TRIM_SIGN_DIR) && ngspice -b trim_sign.sp > run.log 2>&1 \
+		|| { grep -v 'Model issue' run.log | tail -30; exit 1; }
+	@! grep -i -E '^\s*error|no such variable|simulation\(s\) aborted|timestep too small' $(TRIM_SIGN_DIR)/run.log \
+		|| { echo "trim sign: ngspice reported errors in $(TRIM_SIGN_DIR)/run.log"; exit 1; }
+	@grep -E '^trip_(plus1|minus0)_mv = ' $(TRIM_SIGN_DIR)/run.log > $@.part \
+		|| { echo "trim sign: no trip points in $(TRIM_SIGN_DIR)/run.log"; exit 1; }
+	@mv $@.part $@
+
+logic-bench: $(LOGIC_DIR)/bench/Vumbraslicer_cal $(LOGIC_DIR)/reset_test.vvp $(TRIM_SIGN_DIR)/trim_sign.txt
 	@vvp -n $(LOGIC_DIR)/reset_test.vvp | tee $(LOGIC_DIR)/reset.log | grep -v '^reset_unknowns = '
-	@$(LOGIC_DIR)/bench/Vumbraslicer_cal
+	@$(LOGIC_DIR)/bench/Vumbraslicer_cal $(TRIM_SIGN_DIR)/trim_sign.txt
 	@grep '^reset_unknowns = ' $(LOGIC_DIR)/reset.log
 
 clean:

@@ -1,8 +1,10 @@
 Design notes
 ============
 
-Each note below records a failure met while the first cut was designed, with its cause and the fix.
-Figures come from schematic runs at the corner named, with estimated wire loads.
+Each note below records a failure met while the receiver was designed, with its cause and the fix.
+Figures come from schematic runs at the corner named, with estimated wire loads. The first notes
+belong to the first cut. Those from "Body bias alone left the slow corner short" on belong to the
+body-biased design.
 
 Slow corner starves the Bazes stage
 -----------------------------------
@@ -107,3 +109,114 @@ With the logic's gate netlist in the sleep bench, the operating point at ss and 
 transient fallback stopped with "timestep too small", because the 33 flip-flops and the request
 latch are bistable. The logic's own supply now ramps up over the first nanosecond, after the
 operating point, and rst_n is held low until 3 ns, so the logic powers up into reset.
+
+Body bias alone left the slow corner short
+------------------------------------------
+
+An ideal 0.5 V forward bias on the n-well of the first cut's PMOS tail and inputs took tpLH + tpHL at
+the slow corner from 3.52 ns to 1.66 ns. Once the PMOS half was biased, the NMOS tail and inputs set
+the falling edge of so, and the drains of the trim DAC's switches and of the driver's gate set its
+load. The stage was then resized with the typical current in view, and well_bias took the place of
+the ideal source. The attempts on the delay at the slow corner, each measured with the slice deck at
+vref 0.6 V on the schematic, are these:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 54 14 14
+
+   * - Attempt
+     - Change
+     - Slow (ns)
+     - Typical (uA)
+   * - 1
+     - Ideal 0.5 V well source on the first cut's PMOS tail and inputs
+     - 1.66
+     - 148
+   * - 2
+     - Ideal 0.6 V, NMOS tail and inputs twice as wide
+     - 1.43
+     - 240
+   * - 3
+     - As 2, with the mux's PMOS devices in nw as well
+     - 1.26
+     - 240
+   * - 4
+     - Tails 72 um (PMOS) and 48 um (NMOS), inputs 24 um and 12 um
+     - 0.98
+     - 340
+   * - 5
+     - As 4, with the DAC's units of each bit behind one switch pair
+     - 0.93
+     - 345
+   * - 6
+     - As 5, with well_bias on the kit's devices in place of the ideal source (0.59 V at slow)
+     - 0.941
+     - 346
+
+Attempts 1 to 5 were made with an ideal well source in a scratch copy of the slice deck. Attempt 6 is
+the design as it stands, from ``signoff sim signoff/umbraslicer.toml slice --corner slow`` and
+``--corner tt``. It meets the 1.0 ns row on the schematic but not the 0.85 ns aim, which leaves room
+for the wiring of the drawn core. The slow-corner split is 119 ps in the mux, 504 ps in the stage and
+318 ps in the driver, read from inp, so and out in the same run. Two levers were measured and not
+taken: an ideal 0.65 V bias gives 0.89 ns, but well_bias would then exceed 0.5 V at 85 C, and
+removing the DAC altogether saves about 180 ps, which shows how much of so's load its switches still
+carry.
+
+Per-unit DAC switches loaded so
+-------------------------------
+
+With a switch pair on every unit, 8.5 um of switch drain hung on so and on sb, and cost about 100 ps
+at the slow corner. The units of each bit now share one pair sized for that bit's current, which
+took the slow-corner sum from 0.98 ns to 0.93 ns with an ideal well source.
+
+Mux data gate slow at the cold corner
+-------------------------------------
+
+At ss and -20 C the data gate's PMOS carries the edge, and with its well at vdd it gave 226 ps
+(tpLH + tpHL) alone. Its well and those of the other mux PMOS devices now sit on nw, which is
+forward biased while awake and at vdd in sleep, and the mux bench gives 93 ps at slow.
+
+Break-before-make decode crossed two inverter ports
+---------------------------------------------------
+
+The first decode for break before make passed an inverter's output as its input in two places, so
+the calibration path's gates floated and the mux bench's data_on_delay measure found no event. The
+decode now uses a small inverter subcircuit of its own with the port order of the kit's cells, and
+the bench prints data_on_delay_ps and break_before_make_ps so that a lost delay shows.
+
+Systematic offset grows at the fast corner
+------------------------------------------
+
+The trim bench's systematic offset at vref 0.6 V (schematic) is +0.8 mV at slow, +5.9 mV at tt and
++14.0 mV at fast, against an aim of 2 mV. It is the output inverter's threshold against the balance
+level of so, divided by the stage's gain, and the short inputs that the slow corner needs give little
+gain. Two changes were measured in the slice and trim decks. A driver skewed to a 2 um NMOS and a
+14 um PMOS gave 0.6, 2.4 and 7.2 mV but added 60 ps at slow, and putting the driver's PMOS in nw
+moved the offset further at every corner. Neither is taken, because the delay binds and the trim
+range carries the systematic offset: the range check in the mismatch record adds it to 4.5 sigma at
+every corner.
+
+Well bias level against temperature
+-----------------------------------
+
+well_bias holds nw one PMOS diode drop below vdd, fed by a long NMOS sink, so the level follows the
+PMOS threshold. The diode's width sets the current density, and with it the level and how far it
+falls with temperature. A 7 um diode gave 0.561 V at slow and 0.473 V at ss and 85 C. A 4 um diode
+gives 0.591 V and 0.503 V (well_bias bench, schematic), and was kept for the slow-corner delay. Both
+sit a little above the 0.45 V aimed at for 85 C, where the well current of the stage's PMOS devices
+is some hundreds of nA while awake.
+
+Calibration gate opened a gate delay after the data gate closed
+---------------------------------------------------------------
+
+As cal rose, the calibration gate turned on 54 ps after the data gate's NMOS turned off at the fast
+corner, since only one inverter stood between them. The pull-up of the calibration gate's drive is
+now a pair of long PMOS devices, which gives 286 ps at fast and 429 ps at slow (mux bench,
+break_before_make_ps). Its fall, which closes the gate, is unchanged.
+
+Mux delay measured the data gate's turn-on
+------------------------------------------
+
+At the slow corner the data gate opens 2.8 ns after en, and the mux bench's fall measure, which
+started 2 ns after en, took that first swing of inp for a data edge and printed -7.9 ns. The measures
+now start 4 ns after en.
