@@ -83,10 +83,27 @@ let charge = abs(qpad)*1e15
 echo "pad_charge_fc = $&charge"
 
 * inp held at vref while calibrating
+* The stage's wake kicks inp through its gates for under a nanosecond, so the
+* check starts 20 ns after en, still a clock cycle before the first trial, and
+* ends as cal falls. The kick is printed on its own.
+meas tran tcalend when v(cal)=$&half fall=1 from=tcal
+let settled = tcal + 20e-9
 let inp_offset = abs(v(xdut.inp) - v(vref))
-meas tran inpmax max inp_offset from=tcal to=tready
+meas tran inpmax max inp_offset from=$&settled to=tcalend
+meas tran inpkick max inp_offset from=tcal to=$&settled
 let excursion = inpmax*1000
+let kick = inpkick*1000
 echo "inp_excursion_mv = $&excursion"
+echo "inp_wake_kick_mv = $&kick"
+
+* data gate held off while calibrating, nd at vdd and dn at vss
+meas tran ndmin min v(xdut.xmux.nd) from=tcal to=tcalend
+meas tran dnmax max v(xdut.xmux.dn) from=tcal to=tcalend
+let drive = level - ndmin
+if dnmax > drive
+  let drive = dnmax
+end
+echo "data_gate_drive_v = $&drive"
 meas tran calmax max v(cal) from=300n to=350n
 echo "cal_asleep_v = $&calmax"
 
