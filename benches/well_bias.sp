@@ -116,6 +116,8 @@ end
 echo "nw_bias_v = $&nw_bias"
 echo "nw_settle_ns = $&settle"
 echo "nw_peak_bias_v = $&peak_bias"
+let overshoot = (peak_bias - nw_bias)*1e3
+echo "nw_overshoot_mv = $&overshoot"
 echo "nw_sleep_v = $&nw_sleep"
 echo "nw_ripple_mv = $&ripple"
 echo "idd_bias_ua = $&idd_bias"

@@ -18,6 +18,7 @@ xsense sensed nw vdd nw sg13_lv_pmos w=1u l=0.13u      $ diode's type and length
 xsensen sensed en hold vss sg13_lv_nmos w=0.15u l=6u    $ about 3 uA while boosting, sets the release
 xhold hold boost vss vss sg13_lv_nmos w=0.15u l=0.13u    $ small, so it loads the boost gate little
 xreset sensed enb vss vss sg13_lv_nmos w=0.15u l=0.13u  $ clears the latch in sleep
+xholdr hold enb vss vss sg13_lv_nmos w=0.15u l=0.13u   $ holds the stack node in sleep, where it would float between two off devices
 
 * boost gate, en and not sensed
 xnorpa norp enb vdd vdd sg13_lv_pmos w=0.3u l=0.13u      $ raises the boost gate in under 0.3 ns
