@@ -187,14 +187,46 @@ the bench prints data_on_delay_ps and break_before_make_ps so that a lost delay 
 Systematic offset grows at the fast corner
 ------------------------------------------
 
-The trim bench's systematic offset at vref 0.6 V (schematic) is +0.8 mV at slow, +5.9 mV at tt and
-+14.0 mV at fast, against an aim of 2 mV. It is the output inverter's threshold against the balance
-level of so, divided by the stage's gain, and the short inputs that the slow corner needs give little
-gain. Two changes were measured in the slice and trim decks. A driver skewed to a 2 um NMOS and a
-14 um PMOS gave 0.6, 2.4 and 7.2 mV but added 60 ps at slow, and putting the driver's PMOS in nw
-moved the offset further at every corner. Neither is taken, because the delay binds and the trim
-range carries the systematic offset: the range check in the mismatch record adds it to 4.5 sigma at
-every corner.
+The trim bench's systematic offset at vref 0.6 V (schematic) is +1.1 mV at slow, +6.5 mV at tt and
++15.2 mV at fast, against an aim of 2 mV, and reaches +24 mV at fast and vref 0.55 V. It is the
+output inverter's threshold against the balance level of so, divided by the stage's gain, and the
+short inputs that the slow corner needs give little gain. Three changes to the driver were measured
+with the trim deck at vref 0.6 V and the slice deck at slow, each on the schematic:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 12 12 12 14
+
+   * - Attempt
+     - Driver
+     - Slow (mV)
+     - tt (mV)
+     - Fast (mV)
+     - Slow delay (ns)
+   * - 1
+     - 2 um NMOS and 14 um PMOS
+     - +0.6
+     - +2.4
+     - +7.2
+     - about 1.00
+   * - 2
+     - 4 um NMOS and 10 um PMOS, the PMOS well on nw
+     - worse at every corner
+     -
+     -
+     -
+   * - 3
+     - 3 um NMOS and 12 um PMOS
+     - +0.4
+     - +4.9
+     - +12.3
+     - 0.964
+
+None is taken, because each costs delay at slow while the aim still fails at fast, and the trim range
+carries the systematic offset: the range check in the mismatch record adds it to 4.5 sigma at every
+corner, and holds. Closing the aim would take a second stage that compares so with sb, so that the
+balance level no longer matters, at the cost of another stage's delay. The aim stays on the pending
+list with these figures.
 
 Well bias level against temperature
 -----------------------------------
@@ -220,3 +252,106 @@ Mux delay measured the data gate's turn-on
 At the slow corner the data gate opens 2.8 ns after en, and the mux bench's fall measure, which
 started 2 ns after en, took that first swing of inp for a data edge and printed -7.9 ns. The measures
 now start 4 ns after en.
+
+Wake kick on inp hid the calibration check
+------------------------------------------
+
+The first check that inp stays at vref through a calibration ran from en to ready and found 72 mV at
+tt. A probe run of the calib deck showed two causes. The window reached past the fall of cal into
+data mode, and as the stage wakes, its gates kick inp by about 78 mV for under a nanosecond while
+only the quarter-size calibration gate holds it. The check now runs from 20 ns after en, a clock
+cycle before the first trial, to the fall of cal. The pad's edges still reach inp through the off
+data gate's capacitance (6.8 mV at tt), so the row allows 10 mV. A second row checks the data gate's
+drive directly (nd at vdd and dn at vss from en to the fall of cal).
+
+Mismatch samples of the calib deck needed the transient fallback
+----------------------------------------------------------------
+
+At the slow corner, five of the eight mismatch samples of the calib deck found their operating
+point only through ngspice's transient fallback, while the nominal run and the wake deck converged
+directly. In sleep the node between the release latch's two NMOS devices in well_bias floats between
+two off devices, and at -20 C their leakage is too small to set it. A minimum NMOS on enb now holds
+that node at vss in sleep, where both devices around it then see no voltage. With it, the operating
+points of the five samples converge by gmin or source stepping (a probe run of each sample's
+operating point alone).
+
+Crossings of the supply and temperature ranges
+----------------------------------------------
+
+The slice, trim, sleep and well_bias benches were run once at the four crossings that the lock's
+corners leave out, on the schematic. Each run was made with a command of this form, where CROSSING
+names its own folder::
+
+    signoff sim signoff/umbraslicer.toml BENCH --corner slow --at temp=85 --out build/cross/CROSSING_BENCH -j 1
+    signoff sim signoff/umbraslicer.toml BENCH --corner fast --at temp=-20 --at vdd=1.08 --out ...
+    signoff sim signoff/umbraslicer.toml BENCH --corner fast --at vdd=1.08 --out ...
+    signoff sim signoff/umbraslicer.toml BENCH --corner slow --at vdd=1.32 --out ...
+
+The trim runs add ``--at vref=0.6``. The runs came before the sleep pull on the release latch's stack
+node in well_bias, which changes no figure while awake.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - ss, 1.08 V, 85 C
+     - ff, 1.08 V, -20 C
+     - ff, 1.08 V, 85 C
+     - ss, 1.32 V, -20 C
+   * - tpLH + tpHL at vref 0.6 V (ns)
+     - 0.736
+     - 0.493
+     - 0.449
+     - 0.666
+   * - tpLH + tpHL at vref 0.55 and 0.65 V, worse (ns)
+     - 0.807
+     - 0.540
+     - 0.471
+     - 0.843
+   * - Pulse-width distortion (ps)
+     - 11
+     - 3
+     - 9
+     - 66
+   * - Supply current at 400 Mb/s (uA)
+     - 169
+     - 349
+     - 508
+     - 174
+   * - Trim step (mV)
+     - 1.67
+     - 1.92
+     - 2.44
+     - 1.57
+   * - Shorter trim reach (mV)
+     - 20.1
+     - 22.3
+     - 27.4
+     - 19.1
+   * - Systematic offset (mV)
+     - +0.7
+     - +1.3
+     - +0.5
+     - +8.2
+   * - Disabled current, worst pad state (nA)
+     - 4.3
+     - 3.5
+     - 139
+     - 2.8
+   * - nw forward bias (V)
+     - 0.503
+     - 0.481
+     - 0.387
+     - 0.624
+   * - nw settling after en (ns)
+     - 1.95
+     - 1.19
+     - 1.32
+     - 1.99
+
+Every crossing meets the rows that hold at the lock's corners. The first cut's 1.40 ns at ss and
+85 C is now 0.736 ns, and the row delay_vref600_slow_hot keeps that crossing in the sign-off. The
+systematic offset follows the supply (+8.2 mV at ss and 1.32 V, +0.5 mV at ff and 1.08 V), which
+shows that sb follows vdd more steeply than the driver's threshold. The supply current at the two
+fast crossings exceeds 400 uA, which the specification sets at the typical corner alone.

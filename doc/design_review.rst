@@ -43,18 +43,18 @@ typical corner. Work that waits for a later stage stands on the pending list.
      - A trial register, two code banks and a select flop. en low clears cal and the search
        asynchronously, with a synchronised release.
      - Logic bench: en dropped after every edge of a search and of the commit, with the clock kept
-       and stopped (376 wakes), then a wake with cal_req low. A transistor-level wake after an
-       aborted calibration is not run yet.
+       and stopped (376 wakes), then a wake with cal_req low. The abort bench runs the same case
+       on transistors at tt.
    * - R5
      - valid_ns and first_bit were undefined or blind to a lost code.
      - medium
      - valid_ns is the last moment out is outside its band within 50 ns of en, and a run fails if
        out is wrong at the window's end. A third wake case stores +15 with the pad midway between
        the +0 and +15 trip points. first_bit uses running data and en 1 ns after a clock edge.
-     - wake at tt (worst 0.56 ns). tests/test_settle.py checks the wake and start-up measurement
-       on known answers (a clean edge, a doubled delay, a glitch, no crossing, a wrong level, a late
-       settle), and tests/test_bits.py checks the bit measurement. The planted faults on wake are
-       not built yet.
+     - wake at tt (worst 0.56 ns on the first cut). tests/test_settle.py checks the wake and
+       start-up measurement on known answers (a clean edge, a doubled delay, a glitch, no crossing,
+       a wrong level, a late settle), and tests/test_bits.py checks the bit measurement. The planted
+       fault wake_pg_held opens the switches to the PMOS tail gate, and the wake row must fail.
    * - R6
      - The DAC's full scale and LSB contradicted, and no run saw the DAC current.
      - medium
@@ -71,8 +71,8 @@ typical corner. Work that waits for a later stage stands on the pending list.
      - low
      - so is held at vdd in sleep, out = NOT so, and sign = 1 raises the trip point.
      - The rows output_phase (slice) and sleep_output_low (sleep) hold the phase and the clamp at
-       every corner, and trim shows +1 above -1. The logic bench still takes the sign as stated,
-       not from a DC run.
+       every corner, and trim shows +1 above -1. The logic bench reads the sign from a DC run of
+       the receiver at codes +1 and -0.
    * - R9
      - offset_before carried the half unit, and sigma from 8 samples is loose.
      - medium-low
@@ -97,3 +97,110 @@ typical corner. Work that waits for a later stage stands on the pending list.
      - Two code banks and a single select flop that en does not clear, with ready a cycle later.
      - Logic bench drops en at every commit cycle. A two-state simulation cannot place en inside a
        flop's setup window, so that part rests on the structure.
+
+First-cut review
+----------------
+
+The first cut was reviewed as it landed, by a whole sign-off run, by reading the slow-corner
+waveforms and by runs at the crossings of the supply and temperature ranges. The plan was then
+changed for body bias, delay, offset and trim, start-up and stability, and the mux sequencing. The
+table gives each finding and the test or run that covers it now. Figures are from the schematic
+with estimated wire loads. A run named "corner" is ``signoff sim signoff/umbraslicer.toml BENCH
+--corner CORNER``, and the crossings are the runs listed in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - Case
+     - Finding
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The slow corner starves the stage (3.52 ns, no crossing at vref 0.65 V, 80 of 127 bits, no
+       first bit).
+     - high
+     - well_bias forward-biases the n-well of the PMOS tail, inputs, DAC copies and mux PMOS
+       devices while awake. The stage was resized and the DAC's units share a switch pair a bit.
+     - slice at slow: 0.941 ns at vref 0.6 V, 1.14 and 1.17 ns at 0.55 and 0.65 V. function at
+       slow: 127 bits. calib at slow: first bit at 1.10 us.
+   * - F2
+     - The slow process at 85 C misses the delay row too (1.40 ns).
+     - high
+     - Closed with F1. well_bias still gives 0.50 V of bias at ss and 85 C.
+     - Crossing ss, 1.08 V, 85 C: 0.736 ns. The project row delay_vref600_slow_hot keeps it.
+   * - F3
+     - The systematic offset moves 8 mV over corners.
+     - medium
+     - Not closed. The aim of 2 mV is missed (+1.1, +6.5 and +15.2 mV at slow, tt and fast at
+       vref 0.6 V, up to +24 mV at fast and vref 0.55 V), because the driver's threshold does not
+       follow sb and the short inputs give little gain. The trim range carries it (see F4), and the
+       design notes record the attempts.
+     - trim at every corner prints systematic_offset_mv at the three reference levels (row
+       trim_systematic_offset).
+   * - F4
+     - The trim range at slow is thin for a 300-sample set.
+     - medium
+     - The DAC unit is 1/20 of the stage's PMOS half, which sets the step at 1.11 mV at slow.
+     - ``make mismatch``: 300 samples at each corner (doc/mismatch.rst). At slow, 4.5 sigma plus
+       the systematic offset is 13.3 mV against 17.3 mV for 15.5 steps and 14.0 mV for the shorter
+       reach. The worst slow sample is calibrated with ``make calib-sample``.
+   * - F5
+     - The wake bench's operating point falls back to a transient.
+     - medium
+     - No fallback is left in the wake deck's logs at tt, slow and fast. The calib deck's mismatch
+       samples at slow still fell back, through a floating stack node in well_bias, which now has a
+       sleep pull of its own.
+     - wake at every corner. The run logs hold no "Transient op finished".
+   * - F6
+     - The self-bias loop's stability is not shown.
+     - medium
+     - The stage brings the tail-gate side of sb out as sbt, and the stability bench breaks the
+       loop there with Middlebrook's double injection.
+     - bias_loop_stability at every corner and vref: 61.4 to 78.2 degrees at tt, 51.7 to 60.5 at
+       slow, 60.0 to 72.3 at fast.
+   * - F7
+     - The calibration clock bypasses a real source.
+     - low
+     - The clock passes a kit buffer in calib, function and abort.
+     - calib and function at every corner.
+   * - F8
+     - The logic's sleep leakage is twelve times the analog blocks'.
+     - low
+     - Reported by group once the logic's flow netlist exists.
+     - Not run yet. The flow is on the pending list. sleep at fast gives 1164 nA for the logic.
+   * - G1
+     - The biased stage still needs 2.5 times the speed within the typical current.
+     - high
+     - The split was closed step by step (design notes, six recorded attempts). The typical current
+       is 346 uA of 400 uA.
+     - slice at slow and tt. The aim of 0.85 ns at slow is missed on the schematic (0.941 ns).
+   * - G2
+     - Sleep at the commit edge mixes the stored code.
+     - medium
+     - Already handled by the two code banks and the select flop.
+     - Logic bench, en dropped at every commit cycle.
+   * - G3
+     - The data pin conducts at the start of a calibrating wake.
+     - low
+     - The mux's decode delays the data gate's turn-on by a slow-rising chain and opens the
+       calibration gate only after the data gate has closed.
+     - mux at every corner: break_before_make_ps at the wake and both ends of a calibration. calib
+       at every corner: pad_charge_fc, the data gate's drive and inp against vref.
+   * - G4
+     - nw cannot settle in 5 ns on a 20 uA output.
+     - low
+     - well_bias boosts nw at wake and releases the boost on a sensing copy of its diode.
+     - well_bias at every corner (well_settle and well_overshoot). The wake and start-up benches
+       print nw_settle_ns for each case.
+   * - G5
+     - Inverter geometry alone cannot hold the systematic offset to 2 mV.
+     - low
+     - As F3. A skewed driver and a driver PMOS on nw were measured and not taken.
+     - trim and the range check of the mismatch record.
+
+The transistor-level case of R4 is the abort bench: at tt a calibration cut by sleep while the 8 bit
+is on trial, then two stored-code wakes, keeps the earlier code and slices correctly (rows
+wake_after_abort and wake_after_abort_valid). The trim sign of R8 is now read by the logic bench
+from a DC run of the receiver at codes +1 and -0.
