@@ -1,0 +1,570 @@
+# slicer_core layout
+
+# device sizes: type, width of a finger (um), fingers
+array set size {
+    tailp       {pmos 2.0 36}
+    tailn       {nmos 2.0 24}
+    pairp       {pmos 2.0 6}
+    pairn       {nmos 2.0 3}
+    tgn         {nmos 2.0 1}
+    tgp         {pmos 2.0 1}
+    pullp       {pmos 0.5 1}
+    pulln       {nmos 0.5 1}
+    clamp       {pmos 0.3 1}
+    unit_tail   {pmos 1.8 1}
+    unit_input  {pmos 1.2 1}
+    half_tail   {pmos 0.9 1}
+    half_input  {pmos 0.6 1}
+    switch3     {pmos 1.5 1}
+    switch2     {pmos 0.75 1}
+    switch1     {pmos 0.4 1}
+    switch0     {pmos 0.2 1}
+    switchh     {pmos 0.15 1}
+    gatep       {pmos 0.3 1}
+    gaten       {nmos 0.3 1}
+}
+set length 0.13
+
+set out_dir [expr {[info exists ::env(LAYOUT_DIR)] ? $::env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out_dir
+
+# routing grid: Metal3 tracks and Metal4 trunks
+set pitch 0.41
+set via_end 0.145
+set row_left 1.6
+set tie_x 0.6
+
+# Each entry of a row is {size name gate {nets of the stripes, left to right}}.
+# A stripe net written *NAME is joined on Metal1 to the stripe written ~NAME, and neither gets a stub.
+
+proc alternate {first second fingers} {
+    set nets {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend nets [expr {$k % 2 ? $second : $first}]
+    }
+    return $nets
+}
+
+proc fingers {key} { lindex $::size($key) 2 }
+
+# logic nmos row, in the substrate, with the self-bias switches and pull first
+set row_ln {}
+lappend row_ln [list tgn xtgnn en {sbt ng}]
+lappend row_ln [list tgn xtgpn en {sbt pg}]
+lappend row_ln [list pulln xpulln enb {ng vss}]
+lappend row_ln [list gaten xsignb_n sign {signb vss}]
+lappend row_ln [list gaten xcalb_n cal {calb vss}]
+set nands {
+    xs3 m3 sign so3b   xb3 m3 signb sb3b   xs2 m2 sign so2b   xb2 m2 signb sb2b
+    xs1 m1 sign so1b   xb1 m1 signb sb1b   xs0 m0 sign so0b   xb0 m0 signb sb0b
+    xsh calb sign sohb xbh calb signb sbhb
+}
+foreach {gate a b y} $nands {
+    lappend row_ln [list gaten ${gate}_na $a [list $y *${gate}_mid]]
+    lappend row_ln [list gaten ${gate}_nb $b [list ~${gate}_mid vss]]
+}
+
+# logic pmos row with its well at vdd, with the self-bias switches and pull first (the clamp is placed later)
+set row_lp {}
+lappend row_lp [list tgp xtgnp enb {sbt ng}]
+lappend row_lp [list tgp xtgpp enb {sbt pg}]
+lappend row_lp [list pullp xpullp en {pg vdd}]
+lappend row_lp [list gatep xsignb_p sign {signb vdd}]
+lappend row_lp [list gatep xcalb_p cal {calb vdd}]
+foreach {gate a b y} $nands {
+    lappend row_lp [list gatep ${gate}_pa $a [list vdd $y]]
+    lappend row_lp [list gatep ${gate}_pb $b [list $y vdd]]
+}
+
+# stage nmos row, in the substrate: tail, then the pair as ABBA
+set row_n {}
+lappend row_n [list tailn xtailn ng [alternate ns vss [fingers tailn]]]
+foreach {device gate drain} {xbiasn_a inm sb xsign_a inp so xsign_b inp so xbiasn_b inm sb} {
+    lappend row_n [list pairn $device $gate [alternate $drain ns [fingers pairn]]]
+}
+
+# stage pmos row, in nw: DAC switches with those on so next to the pair, the pair as ABBA, then the tail
+set row_p {}
+foreach {device bit} {xsb3 3 xsb2 2 xsb1 1 xsb0 0 xsbh h xsoh h xso0 0 xso1 1 xso2 2 xso3 3} {
+    set output [expr {[string index $device 2] eq "o" ? "so" : "sb"}]
+    lappend row_p [list switch$bit $device ${output}${bit}b [list $output d$bit]]
+}
+foreach {device gate drain} {xbiasp_a inm sb xsigp_a inp so xsigp_b inp so xbiasp_b inm sb} {
+    lappend row_p [list pairp $device $gate [alternate $drain ps [fingers pairp]]]
+}
+lappend row_p [list tailp xtailp pg [alternate ps vdd [fingers tailp]]]
+
+# dac row, in nw: units interdigitated about the weight-1 unit, dummies at the ends
+set row_d {}
+set slot 0
+foreach bit {dummy h 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 dummy} {
+    incr slot
+    if {$bit eq "dummy"} {
+        lappend row_d [list unit_tail xdummy${slot}_tail vdd {vdd vdd}]
+        lappend row_d [list unit_input xdummy${slot}_input vdd {vdd vdd}]
+    } elseif {$bit eq "h"} {
+        lappend row_d [list half_tail xuh_tail pg [list vdd *t$slot]]
+        lappend row_d [list half_input xuh_input vref [list ~t$slot dh]]
+    } else {
+        lappend row_d [list unit_tail xu${slot}_tail pg [list vdd *t$slot]]
+        lappend row_d [list unit_input xu${slot}_input vref [list ~t$slot d$bit]]
+    }
+}
+
+# rows from the bottom, with the net and layers of each row's tie strip
+set rows {row_ln row_lp row_n row_p row_d}
+array set tie_net {row_ln vss row_lp vdd row_n vss row_p nw row_d nw}
+array set tie_type {row_ln {psd psc} row_lp {nsd nsc} row_n {psd psc} row_p {nsd nsc} row_d {nsd nsc}}
+array set well {row_ln "" row_lp vdd row_n "" row_p nw row_d nw}
+
+# Tracks and trunks of these nets keep the neighbouring track or slot free, to keep their
+# coupling to other nets low. so keeps two, because its load sets the delay.
+set guarded {so sb sbt pg ng inp inm ps ns}
+proc guard_of {net} { expr {$net eq "so" ? 2 : ($net in $::guarded ? 1 : 0)} }
+
+# device geometry, from the generator with guard 0 and the gate contact on top only
+# Heights are measured from the centre of the channel. Widths under 0.3 um keep a 0.3 um contact diffusion.
+proc finger_pitch {width} { expr {$width < 0.3 ? 0.57 : 0.51} }
+proc contact_half {width} { expr {max($width, 0.3) / 2.0} }
+
+# Under 0.6 um the generator's gate via sits too close to the stripes' vias and metal, so the gate
+# gets its own via above the contact instead.
+proc own_gate_via {width} { expr {$width < 0.6} }
+
+# Wide stripes carry one via near their lower end, which keeps the Metal2 of neighbouring stripes short.
+# The coverage must stay the string "+10": expr turns it into 10, which centres the via.
+proc stripe_vias {width} {
+    if {$width >= 1.0} { return "+10" }
+    return 100
+}
+proc stripe_via_y {width} { expr {$width >= 1.0 ? 0.38 - $width / 2.0 : 0.0} }
+
+proc gate_via_y {width} {
+    expr {[contact_half $width] + ([own_gate_via $width] ? 0.40 : 0.22)}
+}
+
+proc device_top {width} { expr {[contact_half $width] + 0.37} }
+
+proc half_extent {key} {
+    lassign $::size($key) type width count
+    expr {$count * [finger_pitch $width] / 2.0 + 0.325}
+}
+
+# gate nearest the middle, where the gate bar has a via
+proc gate_x {key centre} {
+    lassign $::size($key) type width count
+    expr {$centre + ($count % 2 ? 0.0 : [finger_pitch $width] / 2.0)}
+}
+
+# place devices along each row and collect connection points {channel net x}
+set points {}
+array set placed {}
+array set row_width {}
+array set link {}
+proc place_row {row start} {
+    set x $start
+    foreach entry [set ::$row] {
+        lassign $entry key name gate nets
+        lassign $::size($key) type width count
+        set half [half_extent $key]
+        set centre [expr {$x + $half}]
+        set ::placed($name) [list $row $key $centre $gate $nets]
+        lappend ::points [list $row.gate $gate [gate_x $key $centre]]
+        set step [finger_pitch $width]
+        for {set k 0} {$k <= $count} {incr k} {
+            set net [lindex $nets $k]
+            set stripe [expr {$centre + ($k - $count / 2.0) * $step}]
+            switch -- [string index $net 0] {
+                * { set ::link([string range $net 1 end],from) [list $row $stripe] }
+                ~ { set ::link([string range $net 1 end],to) $stripe }
+                default { lappend ::points [list $row.source $net $stripe] }
+            }
+        }
+        set x [expr {$centre + $half}]
+    }
+    set ::row_width($row) [expr {$x + 0.6}]
+    lappend ::points [list $row.source $::tie_net($row) $::tie_x]
+}
+
+# centre of a device from the start of its row
+proc offset_in_row {row name} {
+    set x 0.0
+    foreach entry [set ::$row] {
+        set half [half_extent [lindex $entry 0]]
+        if {[lindex $entry 1] eq $name} {
+            return [expr {$x + $half}]
+        }
+        set x [expr {$x + 2 * $half}]
+    }
+    error "slicer_core: no device $name in $row"
+}
+
+# the nmos pair sits under the pmos pair, so that so and sb run straight between them
+set pair_p [expr {([offset_in_row row_p xbiasp_a] + [offset_in_row row_p xbiasp_b]) / 2.0}]
+set pair_n [expr {([offset_in_row row_n xbiasn_a] + [offset_in_row row_n xbiasn_b]) / 2.0}]
+set start_n [expr {$row_left + max($pair_p - $pair_n, 0.0)}]
+
+# the clamp sits in the logic pmos row under the nmos signal devices, close to the trunk of so
+set signal_n [expr {$start_n + ([offset_in_row row_n xsign_a] + [offset_in_row row_n xsign_b]) / 2.0}]
+set index [expr {round(($signal_n - $row_left) / (2 * [half_extent gatep]) - 0.5)}]
+set row_lp [linsert $row_lp [expr {min($index, [llength $row_lp])}] [list clamp xclamp en {so vdd}]]
+
+place_row row_n $start_n
+foreach row {row_ln row_lp row_p row_d} {
+    place_row $row $row_left
+}
+
+# channels from the bottom
+set channels {}
+foreach row $rows { lappend channels $row.source $row.gate }
+proc channel_index {channel} { lsearch $::channels $channel }
+
+# trunks on Metal4 for nets that reach more than one channel
+array set net_channels {}
+array set net_xs {}
+foreach point $points {
+    lassign $point channel net x
+    lappend net_channels($net) [channel_index $channel]
+    lappend net_xs($net) $x
+}
+array set trunk_x {}
+array set reach {}
+foreach point $points {
+    lassign $point channel net x
+    set key "$net,$channel"
+    if {[info exists reach($key)]} {
+        lassign $reach($key) low high
+        set reach($key) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        set reach($key) [list $x $x]
+    }
+}
+
+# Each trunk takes the free slot that adds the least track length, guarded nets first.
+proc free_slot {slot low high guard} {
+    foreach taken $::used {
+        lassign $taken other_slot other_low other_high other_guard
+        if {$other_low > $high + 1 || $low > $other_high + 1} continue
+        set apart [expr {abs($other_slot - $slot)}]
+        if {$apart <= max($guard, $other_guard)} {
+            return 0
+        }
+    }
+    return 1
+}
+set used {}
+set order {}
+foreach guard {2 1 0} {
+    lappend order {*}[lsort [lmap net [array names net_channels] {expr {[guard_of $net] == $guard ? $net : [continue]}}]]
+}
+foreach net $order {
+    set indices [lsort -integer -unique $net_channels($net)]
+    if {[llength $indices] < 2} continue
+    set low [lindex $indices 0]
+    set high [lindex $indices end]
+    set guard [guard_of $net]
+    set xs [lsort -real $net_xs($net)]
+    set median [lindex $xs [expr {[llength $xs] / 2}]]
+    set best ""
+    for {set slot [expr {max(1, int([lindex $xs 0] / $pitch) - 8)}]} {$slot <= int([lindex $xs end] / $pitch) + 8} {incr slot} {
+        if {![free_slot $slot $low $high $guard]} continue
+        set x [expr {$slot * $pitch}]
+        set cost [expr {abs($x - $median) * 0.001}]
+        foreach index $indices {
+            lassign $reach($net,[lindex $channels $index]) left right
+            set cost [expr {$cost + max(0.0, $left - $x) + max(0.0, $x - $right)}]
+        }
+        if {$best eq "" || $cost < [lindex $best 1]} {
+            set best [list $slot $cost]
+        }
+    }
+    if {$best eq ""} {
+        puts stderr "slicer_core: no free trunk slot for $net"
+        exit 1
+    }
+    set slot [lindex $best 0]
+    lappend used [list $slot $low $high $guard]
+    set trunk_x($net) [expr {$slot * $pitch}]
+    foreach index $indices {
+        lappend points [list [lindex $channels $index] $net $trunk_x($net)]
+    }
+}
+
+# tracks on Metal3, packed channel by channel
+array set track_of {}
+array set track_count {}
+array set span {}
+foreach point $points {
+    lassign $point channel net x
+    set key "$channel,$net"
+    if {[info exists span($key)]} {
+        lassign $span($key) low high
+        set span($key) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        set span($key) [list $x $x]
+    }
+}
+foreach channel $channels {
+    set wanted {}
+    foreach key [array names span "$channel,*"] {
+        lassign $span($key) low high
+        set low [expr {$low - $via_end}]
+        set high [expr {$high + $via_end}]
+        # a track of at least 0.8 um meets the Metal3 area rule
+        if {$high - $low < 0.8} {
+            set middle [expr {($low + $high) / 2.0}]
+            set low [expr {$middle - 0.4}]
+            set high [expr {$middle + 0.4}]
+        }
+        set span($key) [list $low $high]
+        lappend wanted [list [lindex [split $key ,] 1] $low $high]
+    }
+    set taken {}
+    set count 0
+    # so takes the track nearest the devices, then the other guarded nets, so their stubs stay short
+    set ordered {}
+    foreach guard {2 1 0} {
+        set group [lmap item $wanted {expr {[guard_of [lindex $item 0]] == $guard ? $item : [continue]}}]
+        lappend ordered {*}[lsort -real -index 1 $group]
+    }
+    foreach item $ordered {
+        lassign $item net low high
+        set guard [guard_of $net]
+        for {set track 0} {1} {incr track} {
+            set free 1
+            foreach other $taken {
+                lassign $other other_track other_low other_high other_guard
+                set apart [expr {abs($other_track - $track)}]
+                if {$apart == 0 && $other_low < $high + 0.3 && $low < $other_high + 0.3} {
+                    set free 0
+                    break
+                }
+                if {$apart <= max($guard, $other_guard) && $other_low < $high && $low < $other_high} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} break
+        }
+        lappend taken [list $track $low $high $guard]
+        set track_of($channel,$net) $track
+        set count [expr {max($count, $track + 1)}]
+    }
+    set track_count($channel) $count
+}
+
+# row heights
+# A row is, from the bottom: tie strip, source tracks, devices, gate tracks. Source tracks start 0.6 um
+# below the channel centre and gate tracks 0.45 um above the highest gate via, so every stub of Metal2
+# meets the area rule.
+array set centre_y {}
+array set tie_y {}
+array set source_base {}
+array set gate_base {}
+array set row_top {}
+array set well_bottom {}
+array set well_top {}
+set top 0.0
+set previous ""
+foreach row $rows {
+    set active 0.0
+    set gate_via 0.0
+    set highest 0.0
+    foreach entry [set $row] {
+        set width [lindex $::size([lindex $entry 0]) 1]
+        set active [expr {max($active, [contact_half $width])}]
+        set gate_via [expr {max($gate_via, [gate_via_y $width])}]
+        set highest [expr {max($highest, [device_top $width])}]
+    }
+    set source_tracks [expr {max($track_count($row.source), 1)}]
+    set gate_tracks [expr {max($track_count($row.gate), 1)}]
+    set lowest_track [expr {0.6 + $pitch * ($source_tracks - 1)}]
+    set tie_depth [expr {max($active + 0.6, $lowest_track + 0.45)}]
+
+    # wells on different nets need 1.8 um of substrate between them
+    set gap 0.5
+    if {$well($row) ne ""} { set gap [expr {$gap + 0.3}] }
+    if {$previous ne "" && $well($previous) ne "" && $well($previous) ne $well($row)} {
+        set gap [expr {$gap + 1.8}]
+    }
+    set centre [expr {$top + $gap + 0.15 + $tie_depth}]
+    set centre_y($row) $centre
+    set tie_y($row) [expr {$centre - $tie_depth}]
+    set source_base($row) [expr {$centre - 0.6}]
+    set gate_base($row) [expr {$centre + $gate_via + 0.45}]
+    set top [expr {max($gate_base($row) + $pitch * ($gate_tracks - 1) + $via_end, $centre + $highest)}]
+    set row_top($row) $top
+    set well_bottom($row) [expr {$tie_y($row) - 0.45}]
+    set well_top($row) [expr {$centre + $highest + 0.1}]
+    set previous $row
+}
+
+proc track_y {channel net} {
+    lassign [split $channel .] row side
+    set track $::track_of($channel,$net)
+    if {$side eq "source"} {
+        return [expr {$::source_base($row) - $::pitch * $track}]
+    }
+    return [expr {$::gate_base($row) + $::pitch * $track}]
+}
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box [format %.3f [expr {min($x1, $x2)}]] [format %.3f [expr {min($y1, $y2)}]] \
+        [format %.3f [expr {max($x1, $x2)}]] [format %.3f [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc shift {forward backward distance} {
+    if {$distance >= 0} {
+        move $forward [format %.3f $distance]
+    } else {
+        move $backward [format %.3f [expr {-$distance}]]
+    }
+}
+
+proc via {layer x y} {
+    paint_box $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# draw
+load slicer_core -silent
+snap internal
+select top cell
+erase *
+
+# devices, each by its bounding box: centred on its slot, with its gate contact's top where the row wants it
+foreach name [lsort [array names placed]] {
+    lassign $placed($name) row key centre gate nets
+    lassign $::size($key) type width count
+    set gate_vias [expr {[own_gate_via $width] ? 0 : 100}]
+    box 0 0 0 0
+    magic::gencell sg13g2::sg13_lv_$type $name w $width l $length nf $count m 1 guard 0 \
+        conn_gates 1 topc 1 botc 0 viagate $gate_vias viasrc [stripe_vias $width] viadrn [stripe_vias $width] doports 0
+    select cell $name
+    lassign [box values] left bottom right top
+    shift e w [expr {$centre - ($left + $right) / 2.0}]
+    shift n s [expr {$centre_y($row) + [device_top $width] - $top}]
+    select clear
+}
+
+# stubs on Metal2 from each stripe down and from each gate up to its track
+foreach name [lsort [array names placed]] {
+    lassign $placed($name) row key centre gate nets
+    lassign $::size($key) type width count
+    set y0 $centre_y($row)
+    set x [gate_x $key $centre]
+    set via_y [expr {$y0 + [gate_via_y $width]}]
+    if {[own_gate_via $width]} {
+        set pad [expr {$y0 + [contact_half $width] + 0.14}]
+        paint_box m1 [expr {$x - 0.15}] $pad [expr {$x + 0.15}] [expr {$via_y + 0.15}]
+        via via1 $x $via_y
+    }
+    set track [track_y $row.gate $gate]
+    paint_box m2 [expr {$x - 0.1}] [expr {$via_y - $via_end}] [expr {$x + 0.1}] [expr {$track + $via_end}]
+    via via2 $x $track
+
+    set step [finger_pitch $width]
+    for {set k 0} {$k <= $count} {incr k} {
+        set net [lindex $nets $k]
+        set stripe [expr {$centre + ($k - $count / 2.0) * $step}]
+        # narrow stripes get more Metal1 below them for the area rule
+        if {$width < 0.5} {
+            paint_box m1 [expr {$stripe - 0.15}] [expr {$y0 - 0.26}] [expr {$stripe + 0.15}] $y0
+        }
+        set pad [expr {$y0 + [stripe_via_y $width]}]
+        # linked stripes keep only their pads, lengthened for the area rule
+        if {[string index $net 0] in {* ~}} {
+            paint_box m2 [expr {$stripe - 0.1}] [expr {$pad - 0.6}] [expr {$stripe + 0.1}] $pad
+            continue
+        }
+        set track [track_y $row.source $net]
+        set upper [expr {max($pad, $track + $via_end)}]
+        set lower [expr {min($track - $via_end, $upper - 0.74)}]
+        paint_box m2 [expr {$stripe - 0.1}] $lower [expr {$stripe + 0.1}] $upper
+        via via2 $stripe $track
+    }
+}
+
+# Metal1 links of series pairs
+foreach net [array names link *,from] {
+    set name [lindex [split $net ,] 0]
+    lassign $link($name,from) row from
+    set y0 $centre_y($row)
+    paint_box m1 $from [expr {$y0 - 0.105}] $link($name,to) [expr {$y0 + 0.105}]
+}
+
+# tracks on Metal3
+foreach key [array names span] {
+    lassign [split $key ,] channel net
+    lassign $span($key) low high
+    set y [track_y $channel $net]
+    paint_box m3 $low [expr {$y - 0.1}] $high [expr {$y + 0.1}]
+}
+
+# trunks on Metal4
+foreach net [array names trunk_x] {
+    set x $trunk_x($net)
+    set ys {}
+    foreach channel $channels {
+        if {[info exists track_of($channel,$net)]} {
+            set y [track_y $channel $net]
+            lappend ys $y
+            via via3 $x $y
+        }
+    }
+    set ys [lsort -real $ys]
+    paint_box m4 [expr {$x - 0.1}] [expr {[lindex $ys 0] - $via_end}] [expr {$x + 0.1}] [expr {[lindex $ys end] + $via_end}]
+}
+
+# tie strips, each joined to its track at the left end
+foreach row $rows {
+    lassign $tie_type($row) diffusion contact
+    set y $tie_y($row)
+    set right [expr {$row_width($row) - 0.3}]
+    paint_box $diffusion 0.3 [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+    paint_box m1 0.35 [expr {$y - 0.13}] [expr {$right - 0.05}] [expr {$y + 0.13}]
+    paint_box $contact 0.4 [expr {$y - 0.08}] [expr {$right - 0.1}] [expr {$y + 0.08}]
+    via via1 $tie_x $y
+    set track [track_y $row.source $tie_net($row)]
+    paint_box m2 [expr {$tie_x - 0.1}] [expr {$y - $via_end}] [expr {$tie_x + 0.1}] [expr {$track + $via_end}]
+    via via2 $tie_x $track
+}
+
+# wells: nw holds the stage pmos and dac rows, and the logic pmos row has its own
+proc well_box {first last} {
+    set width 0.0
+    foreach row [lrange $::rows [lsearch $::rows $first] [lsearch $::rows $last]] {
+        set width [expr {max($width, $::row_width($row))}]
+    }
+    paint_box nwell 0.0 $::well_bottom($first) $width $::well_top($last)
+}
+well_box row_lp row_lp
+well_box row_p row_d
+
+# port labels on the Metal3 tracks, in the order of the schematic
+set order 0
+foreach port {inp inm sb sbt so pg ng nw en enb vref sign m3 m2 m1 m0 cal vdd vss} {
+    set found ""
+    foreach channel $channels {
+        if {[info exists track_of($channel,$port)]} {
+            set found $channel
+            break
+        }
+    }
+    if {$found eq ""} {
+        puts stderr "slicer_core: port $port has no track"
+        exit 1
+    }
+    lassign $span($found,$port) low high
+    set y [track_y $found $port]
+    box [format %.3f $low] [format %.3f [expr {$y - 0.1}]] [format %.3f [expr {$low + 0.2}]] [format %.3f [expr {$y + 0.1}]]
+    label $port FreeSans 0.1 0 0 0 c m3
+    port make [incr order]
+}
+
+# write
+select top cell
+puts "slicer_core: [llength [array names placed]] devices, [llength [array names trunk_x]] trunks"
+puts "slicer_core: bounding box [box values]"
+gds write $out_dir/slicer_core.gds
+quit -noprompt
