@@ -11,7 +11,7 @@ OSDI_DIR  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 SHELL       := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 
-.PHONY: all cosim cosim-smoke logic-bench logic-build synth includes function test signoff mismatch calib-sample clean
+.PHONY: all cosim cosim-smoke logic-bench logic-build synth includes function test signoff mismatch calib-sample layout layout-rules layout-plot clean
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -104,12 +104,35 @@ calib-sample: cosim
 		SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $(SAMPLE_DIR)/sample_$(SAMPLE)/run.sp | head -1) \
 		python3 scripts/first_bit.py --t-start-ns 300 --stop-ns 1887.5
 
+# Drawn core, its own rule measurements and its picture
+LAYOUT_DIR ?= build/layout
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: $(LAYOUT_DIR)/slicer_core.gds
+
+# Magic exits with 0 after a Tcl error, hence the test for the GDS.
+$(LAYOUT_DIR)/slicer_core.gds: layout/slicer_core.tcl
+	@echo "layout: drawing slicer_core in Magic"
+	@mkdir -p $(LAYOUT_DIR)
+	@rm -f $@
+	@LAYOUT_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGICRC) layout/slicer_core.tcl \
+		< /dev/null > $(LAYOUT_DIR)/magic.log 2>&1 || { tail -20 $(LAYOUT_DIR)/magic.log; exit 1; }
+	@test -f $@ || { grep -i -B2 -A5 error $(LAYOUT_DIR)/magic.log | tail -20; exit 1; }
+	@grep '^slicer_core:' $(LAYOUT_DIR)/magic.log
+
+layout-rules: $(LAYOUT_DIR)/slicer_core.gds
+	$(PYTHON_EXE) layout/rules.py $<
+
+layout-plot: $(LAYOUT_DIR)/slicer_core.gds
+	$(PYTHON_EXE) layout/plot.py $< --output doc/slicer_core_layout.png
+
 # Tests, then the whole sign-off of every configuration
 test: all
 	python3 -m pytest -q tests
 	$(MAKE) -s signoff
 
-signoff: cosim
+signoff: cosim layout layout-rules
 	@for config in $(CONFIGS); do \
 		echo "signoff: $$config"; \
 		signoff run $$config || exit 1; \

@@ -26,10 +26,9 @@ xbm trimmag magsrc vddl 0 sg13g2_buf_1
 xenb enb en vdd 0 sg13g2_inv_1
 xcalb calb cal vdd 0 sg13g2_inv_1
 xmux pad vref inp inm en enb cal calb nw vdd 0 input_mux
-xstage inp inm sb sbt so pg ng nw en enb vdd 0 bazes_stage
-xdac sb so pg nw vref trim4 trimmag trimmag trimmag trimmag cal vdd 0 trim_dac
+xcore inp inm sb sbt so pg ng nw en enb vref trim4 trimmag trimmag trimmag trimmag cal vdd 0 slicer_core
 xwell nw en enb vdd 0 well_bias
-xdriver so out vdd 0 output_driver
+xdriver so out nw vdd 0 output_driver
 cload out 0 50f
 
 * loop probe between the stage's drain side and its tail-gate side
@@ -38,6 +37,8 @@ vprobe sbt sb dc 0 ac 0
 iprobe 0 sb dc 0 ac 0
 
 .control
+* print records with 12 digits, so that close time points stay apart
+set numdgt=12
 * clear old records, so that a failed analysis leaves none to measure
 shell rm -f loop_voltage.dat loop_current.dat
 

@@ -1,8 +1,6 @@
 * well bias testbench
 
 .include circuits/well_bias.spice
-.include circuits/bazes_stage.spice
-.include circuits/trim_dac.spice
 .include circuits/output_driver.spice
 .param vdd=1.2 vref=0.6
 .csparam level={vdd}
@@ -36,9 +34,8 @@ vcal cal 0 0
 
 * block under test and the wells it sets
 xwell nw en enb vddw 0 well_bias
-xstage inp inm sb sb so pg ng nw en enb vdd 0 bazes_stage
-xdac sb so pg nw vref sign mag mag mag mag cal vdd 0 trim_dac
-xdriver so out vdd 0 output_driver
+xcore inp inm sb sb so pg ng nw en enb vref sign mag mag mag mag cal vdd 0 slicer_core
+xdriver so out nw vdd 0 output_driver
 cload out 0 50f
 
 .control

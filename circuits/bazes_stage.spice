@@ -27,12 +27,4 @@ xtgnp sbt enb ng vdd sg13_lv_pmos w=2u l=0.13u     $ as xtgpp
 xpullp pg en vdd vdd sg13_lv_pmos w=0.5u l=0.13u       $ only holds pg against leakage
 xpulln ng enb vss vss sg13_lv_nmos w=0.5u l=0.13u      $ only holds ng against leakage
 xclamp so en vdd vdd sg13_lv_pmos w=0.3u l=0.13u       $ small, because it loads so while the stage runs
-
-* wire loads, estimates until drawn
-cwso so vss 4f
-cwsb sb vss 4f
-cwpg pg vss 3f
-cwng ng vss 3f
-cwps ps vss 3f
-cwns ns vss 3f
 .ends

@@ -83,10 +83,4 @@ xso0 so so0b d0 nw sg13_lv_pmos w=0.2u l=0.13u    $ one unit
 xsb0 sb sb0b d0 nw sg13_lv_pmos w=0.2u l=0.13u    $ as xso0
 xsoh so sohb dh nw sg13_lv_pmos w=0.15u l=0.13u   $ half unit
 xsbh sb sbhb dh nw sg13_lv_pmos w=0.15u l=0.13u   $ as xsoh
-
-* wire loads, estimates until drawn
-cwpg pg vss 6f
-cwvref vref vss 4f
-cwso so vss 3f
-cwsb sb vss 3f
 .ends

@@ -8,8 +8,7 @@ xcalb calb cal vdd vss sg13g2_inv_1
 
 * blocks
 xmux pad vref inp inm en enb cal calb nw vdd vss input_mux
-xstage inp inm sb sb so pg ng nw en enb vdd vss bazes_stage
-xdac sb so pg nw vref trim4 trim3 trim2 trim1 trim0 cal vdd vss trim_dac
+xcore inp inm sb sb so pg ng nw en enb vref trim4 trim3 trim2 trim1 trim0 cal vdd vss slicer_core
 xwell nw en enb vdd vss well_bias
-xdriver so out vdd vss output_driver
+xdriver so out nw vdd vss output_driver
 .ends
