@@ -2,9 +2,16 @@
 
 .param vdd=1.2
 .include circuits/output_driver.spice
+.include circuits/well_bias.spice
 
-* supply
+* supplies, the well bias on its own so that vdd carries the driver alone
 vdd vdd 0 {vdd}
+vwell vwell 0 {vdd}
+
+* awake until 23 ns, so nw is biased while in toggles and at vdd once in holds high
+ven en 0 pwl(0 {vdd} 23n {vdd} 23.1n 0)
+venb enb 0 pwl(0 0 23n 0 23.1n {vdd})
+xwell nw en enb vwell 0 well_bias
 
 * feed an so-like 1010 pattern at 400 Mb/s, then hold in high as in sleep
 * Levels stop 5% short of the rails and edges take 375 ps, as the stage output does.
@@ -16,7 +23,7 @@ vin in_source 0 pwl(0 {0.05*vdd} 1n {0.05*vdd} 1.375n {0.95*vdd}
 rin in_source in 50
 
 * device under test and its next stage
-xdriver in out vdd 0 output_driver
+xdriver in out nw vdd 0 output_driver
 cload out 0 50f
 
 .tran 1p 30n 0 5p

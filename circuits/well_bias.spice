@@ -3,8 +3,8 @@
 .subckt well_bias nw en enb vdd vss
 
 * bias, one PMOS diode below vdd
-xdiode nw nw vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ near 0.3 uA a square at slow, where the level and its fall with temperature balance
-xsink nw en foot vss sg13_lv_nmos w=0.55u l=4u        $ 15 uA at slow, 10 uA at ss 85 C, 19 uA at tt, for the diode's 1/gm
+xdiode nw nw vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3  $ near 0.3 uA a square at slow, where the level and its fall with temperature balance
+xsink nw en foot vss sg13_lv_nmos w=0.8u l=4u         $ 22 uA at slow and 28 uA at tt, a diode gm that settles nw within 5 ns at slow
 
 * wake boost
 xboost nw boost foot vss sg13_lv_nmos w=0.6u l=0.13u  $ slews nw in about 1.5 ns at slow
