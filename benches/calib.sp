@@ -50,6 +50,8 @@ xsel1 trim1 logic1 benchmag sel vddl 0 sg13g2_mux2_1
 xsel0 trim0 logic0 benchmag sel vddl 0 sg13g2_mux2_1
 
 .control
+* print records with 12 digits, so that close time points stay apart
+set numdgt=12
 tran 50p 2020n
 let half = level/2
 wrdata calib.dat v(out) v(ready) v(en)

@@ -28,6 +28,8 @@ xdut pad vref out en cal trim4 trim3 trim2 trim1 trim0 vdd 0 umbraslicer_analog
 cload out 0 50f
 
 .control
+* print records with 12 digits, so that close time points stay apart
+set numdgt=12
 tran 50p 1500n
 wrdata function.dat v(out) v(ready) v(en)
 .endc

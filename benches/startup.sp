@@ -32,6 +32,8 @@ cloadhigh outhigh 0 50f
 .ic v(xlow.sb)=0 v(xhigh.sb)={vdd}
 
 .control
+* print records with 12 digits, so that close time points stay apart
+set numdgt=12
 tran 5p 60n
 meas tran sblow_start find v(xlow.sb) at=0.2n
 meas tran sbhigh_start find v(xhigh.sb) at=0.2n

@@ -35,6 +35,8 @@ cload out 0 50f
 cloadtrip outtrip 0 50f
 
 .control
+* print records with 12 digits, so that close time points stay apart
+set numdgt=12
 let half = level/2
 
 * trip points at codes +0 and +15
