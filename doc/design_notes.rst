@@ -355,3 +355,44 @@ Every crossing meets the rows that hold at the lock's corners. The first cut's 1
 systematic offset follows the supply (+8.2 mV at ss and 1.32 V, +0.5 mV at ff and 1.08 V), which
 shows that sb follows vdd more steeply than the driver's threshold. The supply current at the two
 fast crossings exceeds 400 uA, which the specification sets at the typical corner alone.
+
+Drawn core missed the delay row at the slow corner
+--------------------------------------------------
+
+With the core drawn and extracted, tpLH + tpHL at slow rose from 0.941 ns (schematic with estimated
+wire loads) to 1.026 ns, against the 1.0 ns row. The extraction puts 15.7 fF of wiring on so, about
+half of it coupling between neighbouring Metal1 stripes of the fingered input devices, and 10 fF on
+so costs about 75 ps at slow, while 10 fF on sb, ps, ns, pg or ng costs 1 to 6 ps. The driver's
+PMOS now sits in nw, where the forward bias lets 6 um do the work of 10 um at slow and takes 4 um of
+gate off so. That gave 0.893 ns on the schematic and 0.975 ns on the extracted core (slice deck at
+slow, vref 0.6 V), and it leaves the systematic offset as it was (-0.8 mV at slow and +15.3 mV at
+fast, schematic). A wider well-bias sink (0.8 um) gave another 22 ps on the schematic but raised the
+bias at ss and 85 C to 0.53 V, and was not taken.
+
+Extracted core stalled the wake deck's operating point
+------------------------------------------------------
+
+At the slow corner the awake copy in the wake deck, with the extracted core, found no operating point
+by gmin or source stepping, and its transient fallback stopped with "timestep too small". The
+schematic converged. The core's extracted netlist has no node without a DC path, and the
+difficulty is numerical, in a netlist that splits every finger into its own device. A 1e14 ohm shunt
+on every node (the [spice] options of the configuration), which carries 10 fA at 1 V, lets dynamic
+gmin stepping converge.
+
+Repeated time stamps in a record
+--------------------------------
+
+wrdata prints six digits by default, so two time points less than 5 ps apart near 1.14 us printed
+as the same time, and the first-bit measurement stopped on a record whose time did not increase.
+Every deck that writes a record now sets numdgt to 12.
+
+Well settled late once the driver joined it
+-------------------------------------------
+
+With the driver's PMOS in nw and the core's extracted wiring, nw at slow took 5.68 ns to settle
+within 10 mV after en (well_bias bench), against 5 ns. After the boost's release the diode alone
+closes the last 20 mV, with a time constant of its gm over the well's capacitance. The diode and the
+sink were both made about 1.45 times wider (6 um and 0.8 um), which keeps the current density and so
+the level (0.589 V at slow), and the well settles in 4.68 ns at slow with no overshoot. The bias
+block then draws about 28 uA at tt, 9 uA more. A stronger boost was tried first and overshot by 17
+to 21 mV at tt.
