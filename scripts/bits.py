@@ -27,11 +27,10 @@ class NoCorrectRun(RecordError):
     """A readable record in which the receiver never slices a long enough run of bits right."""
 
 
-def read_wrdata(path, names=COLUMNS):
-    """Read a wrdata file written without wr_singlescale or wr_vecnames.
+def read_table(path, width, meaning):
+    """Read a whitespace table of numbers, every line exactly width columns wide.
 
-    Returns the time and a dict of one array for each name, in the order the
-    vectors were given to wrdata.
+    meaning names the columns in the error for a line of another width.
     """
     path = Path(path)
     try:
@@ -40,22 +39,29 @@ def read_wrdata(path, names=COLUMNS):
         raise RecordError(f"cannot read {path}: {error.strerror or error}") from error
 
     # parse every line strictly
-    width = 2 * len(names)
     rows = []
     for number, line in enumerate(text.splitlines(), start=1):
         fields = line.split()
         if not fields:
             continue
         if len(fields) != width:
-            raise RecordError(f"{path}:{number}: {len(fields)} columns, expected {width}"
-                              f" (time and value for {', '.join(names)})")
+            raise RecordError(f"{path}:{number}: {len(fields)} columns, expected {width} ({meaning})")
         for field in fields:
             if not NUMBER.fullmatch(field):
                 raise RecordError(f"{path}:{number}: not a number: {field!r}")
         rows.append([float(field) for field in fields])
     if not rows:
         raise RecordError(f"{path}: no data")
-    table = np.array(rows)
+    return np.array(rows)
+
+
+def read_wrdata(path, names=COLUMNS):
+    """Read a wrdata file written without wr_singlescale or wr_vecnames.
+
+    Returns the time and a dict of one array for each name, in the order the
+    vectors were given to wrdata.
+    """
+    table = read_table(path, 2 * len(names), f"time and value for {', '.join(names)}")
 
     # check that every pair shares one time column
     time = table[:, 0]

@@ -22,29 +22,7 @@ def read_complex(path, names):
     Each vector takes three columns: frequency, real part and imaginary part.
     Returns the frequency and a dict of one complex array for each name.
     """
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise bits.RecordError(f"cannot read {path}: {error.strerror or error}") from error
-
-    # parse every line strictly
-    width = 3 * len(names)
-    rows = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != width:
-            raise bits.RecordError(f"{path}:{number}: {len(fields)} columns, expected {width}"
-                                   f" (frequency, real and imaginary part for {', '.join(names)})")
-        for field in fields:
-            if not bits.NUMBER.fullmatch(field):
-                raise bits.RecordError(f"{path}:{number}: not a number: {field!r}")
-        rows.append([float(field) for field in fields])
-    if not rows:
-        raise bits.RecordError(f"{path}: no data")
-    table = np.array(rows)
+    table = bits.read_table(path, 3 * len(names), f"frequency, real and imaginary part for {', '.join(names)}")
 
     # check that every vector shares one frequency column
     frequency = table[:, 0]
