@@ -228,6 +228,10 @@ corner, and holds. Closing the aim would take a second stage that compares so wi
 balance level no longer matters, at the cost of another stage's delay. The aim stays on the pending
 list with these figures.
 
+The driver's PMOS later moved into nw for the delay at slow (note "Drawn core missed the delay row
+at the slow corner", below). With it and the extracted core, the trim runs of the mismatch record
+(vref 0.6 V) give -0.78, +5.32 and +15.23 mV at slow, tt and fast.
+
 Well bias level against temperature
 -----------------------------------
 
@@ -279,16 +283,17 @@ Crossings of the supply and temperature ranges
 ----------------------------------------------
 
 The slice, trim, sleep and well_bias benches were run once at the four crossings that the lock's
-corners leave out, on the schematic. Each run was made with a command of this form, where CROSSING
-names its own folder::
+corners leave out, with the drawn core extracted (slicer_core) and the other blocks on the
+schematic, after the driver's PMOS joined nw and with the 1e13 ohm node shunt. Each run was made
+with a command of this form, where CROSSING names its own folder::
 
     signoff sim signoff/umbraslicer.toml BENCH --corner slow --at temp=85 --out build/cross/CROSSING_BENCH -j 1
     signoff sim signoff/umbraslicer.toml BENCH --corner fast --at temp=-20 --at vdd=1.08 --out ...
     signoff sim signoff/umbraslicer.toml BENCH --corner fast --at vdd=1.08 --out ...
     signoff sim signoff/umbraslicer.toml BENCH --corner slow --at vdd=1.32 --out ...
 
-The trim runs add ``--at vref=0.6``. The runs came before the sleep pull on the release latch's stack
-node in well_bias, which changes no figure while awake.
+The trim runs add ``--at vref=0.6``. The delay, pulse-width and supply figures are at vref 0.6 V
+unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -300,61 +305,73 @@ node in well_bias, which changes no figure while awake.
      - ff, 1.08 V, 85 C
      - ss, 1.32 V, -20 C
    * - tpLH + tpHL at vref 0.6 V (ns)
-     - 0.736
-     - 0.493
-     - 0.449
-     - 0.666
+     - 0.764
+     - 0.502
+     - 0.461
+     - 0.681
    * - tpLH + tpHL at vref 0.55 and 0.65 V, worse (ns)
-     - 0.807
-     - 0.540
-     - 0.471
-     - 0.843
+     - 0.836
+     - 0.547
+     - 0.482
+     - 0.861
    * - Pulse-width distortion (ps)
-     - 11
-     - 3
-     - 9
+     - 18
+     - 7
+     - 17
      - 66
    * - Supply current at 400 Mb/s (uA)
-     - 169
-     - 349
-     - 508
      - 174
+     - 357
+     - 513
+     - 187
    * - Trim step (mV)
      - 1.67
-     - 1.92
-     - 2.44
-     - 1.57
+     - 1.91
+     - 2.43
+     - 1.58
    * - Shorter trim reach (mV)
      - 20.1
-     - 22.3
+     - 22.2
      - 27.4
      - 19.1
    * - Systematic offset (mV)
-     - +0.7
-     - +1.3
-     - +0.5
-     - +8.2
+     - -0.8
+     - +0.1
+     - +0.0
+     - +6.8
    * - Disabled current, worst pad state (nA)
-     - 4.3
-     - 3.5
-     - 139
-     - 2.8
+     - 4.0
+     - 3.4
+     - 132
+     - 2.7
    * - nw forward bias (V)
-     - 0.503
-     - 0.481
-     - 0.387
-     - 0.624
+     - 0.502
+     - 0.478
+     - 0.384
+     - 0.623
    * - nw settling after en (ns)
-     - 1.95
-     - 1.19
-     - 1.32
-     - 1.99
+     - 2.24
+     - 1.21
+     - 1.11
+     - 2.14
 
 Every crossing meets the rows that hold at the lock's corners. The first cut's 1.40 ns at ss and
-85 C is now 0.736 ns, and the row delay_vref600_slow_hot keeps that crossing in the sign-off. The
-systematic offset follows the supply (+8.2 mV at ss and 1.32 V, +0.5 mV at ff and 1.08 V), which
-shows that sb follows vdd more steeply than the driver's threshold. The supply current at the two
-fast crossings exceeds 400 uA, which the specification sets at the typical corner alone.
+85 C is now 0.764 ns, and the row delay_vref600_slow_hot keeps that crossing in the sign-off. The
+range check of the mismatch record holds at the crossings too: with the largest sigma of the
+record (2.37 mV), ss and 1.32 V needs 4.5 sigma plus 6.8 mV, 17.4 mV, against a shorter reach of
+19.1 mV. The systematic offset follows the supply (+6.8 mV at ss and 1.32 V, near zero at ff and
+1.08 V, +15.2 mV at the fast corner's 1.32 V), which shows that sb follows vdd more steeply than
+the driver's threshold.
+
+Three figures are written down here because no row judges them. At ss, 1.08 V and 85 C nw sits
+0.502 V below vdd (peak 0.506 V, under the plan's 0.55 V bound on overshoot), above the plan's
+aim of about 0.45 V at 85 C; the source junctions' forward current is inside that crossing's
+supply figure and was not measured on its own. The supply current at the two fast crossings
+exceeds 400 uA, which the specification sets at the typical corner alone; ``signoff sim`` prints
+the typical-only row supply_current as missed at ff, 1.08 V and 85 C, and the slow-only row
+well_forward_bias_slow as missed at both fast crossings, where the plan asks for less bias. At
+ss, 1.32 V and vref 0.55 V the pulse-width distortion is 147 ps, close to the 150 ps that the pwd
+row sets at vref 0.6 V.
 
 Drawn core missed the delay row at the slow corner
 --------------------------------------------------
@@ -377,7 +394,8 @@ by gmin or source stepping, and its transient fallback stopped with "timestep to
 schematic converged. The core's extracted netlist has no node without a DC path, and the
 difficulty is numerical, in a netlist that splits every finger into its own device. A 1e14 ohm shunt
 on every node (the [spice] options of the configuration), which carries 10 fA at 1 V, lets dynamic
-gmin stepping converge.
+gmin stepping converge. The shunt later became 1e13 ohm (note
+"Calib deck fell back again with the extracted core", below).
 
 Repeated time stamps in a record
 --------------------------------
@@ -396,3 +414,23 @@ sink were both made about 1.45 times wider (6 um and 0.8 um), which keeps the cu
 the level (0.589 V at slow), and the well settles in 4.68 ns at slow with no overshoot. The bias
 block then draws about 28 uA at tt, 9 uA more. A stronger boost was tried first and overshot by 17
 to 21 mV at tt.
+
+Calib deck fell back again with the extracted core
+--------------------------------------------------
+
+A clean-clone CI run with the extracted core (``make test``) noted that the calib deck's operating
+point at the slow corner converged only through ngspice's transient fallback, in mismatch samples
+1, 2, 5 and 6 of 8. Each sample's deck, cut to a 2 ps transient, showed the same in a few seconds.
+A .nodeset from a converged solution was split by block: the well_bias nodes alone let dynamic gmin
+stepping converge. Two circuit changes were tried in a scratch copy: the boost gate's PMOS pair in the
+other order, which ties the stack node norp to vdd in sleep, and a sleep pull on foot. Each moved
+the failure to other samples (2 and 5, then 1, 6 and 7) rather than ending it, so no single node
+floats. The nodes that differ between the converged and the fallback solutions are all stack
+nodes between two off devices, in the DAC's NAND gates, the kit's mux cells and well_bias, set only
+by leakage of a few femtoamperes at ss and -20 C. More source steps (100) made it worse: five
+samples then failed outright. A 1e13 ohm shunt on every node (100 fA at 1 V, in place of 1e14
+ohm) lets all 24 calib samples and every other deck of the sign-off converge by gmin or source
+stepping, in the same cut-down check. In the sleeping receiver at slow it moves the stage's nodes
+by under 1 mV, the stack nodes by up to 14 mV, and the supply current by about 13 pA (sample 3,
+an operating point alone). No circuit change was taken.
+

@@ -77,8 +77,9 @@ typical corner. Work that waits for a later stage stands on the pending list.
      - offset_before carried the half unit, and sigma from 8 samples is loose.
      - medium-low
      - offset_before is the mean of the +0 and -0 trip points.
-     - calib at tt, nominal: 1.03 mV, which is the systematic offset of the driver's threshold (the
-       trim bench gives 1.04 mV). The 300-sample sigma is not recorded yet.
+     - calib at tt, nominal: 1.03 mV on the first cut, which was the systematic offset of the
+       driver's threshold (the trim bench gave 1.04 mV). ``make mismatch`` records sigma over 300
+       samples: 2.28, 2.22 and 2.37 mV at tt, slow and fast.
    * - S1
      - A cal_req pulse during a calibrating wake drops cal while the search keeps running on live
        data, and raising cal_req during reception cuts the data.
@@ -104,9 +105,12 @@ First-cut review
 The first cut was reviewed as it landed, by a whole sign-off run, by reading the slow-corner
 waveforms and by runs at the crossings of the supply and temperature ranges. The plan was then
 changed for body bias, delay, offset and trim, start-up and stability, and the mux sequencing. The
-table gives each finding and the test or run that covers it now. Figures are from the schematic
-with estimated wire loads. A run named "corner" is ``signoff sim signoff/umbraslicer.toml BENCH
---corner CORNER``, and the crossings are the runs listed in the design notes.
+table gives each finding and the test or run that covers it now. Delay, wake, pulse-width,
+stability and trim figures come from runs with the drawn core extracted (slicer_core, wiring
+capacitance) and the other blocks on the schematic, and so do the crossings. Figures marked
+schematic come from the schematic with estimated wire loads. A run named "corner" is ``signoff
+sim signoff/umbraslicer.toml BENCH --corner CORNER``, and the crossings are the runs listed in the
+design notes.
 
 .. list-table::
    :header-rows: 1
@@ -121,21 +125,23 @@ with estimated wire loads. A run named "corner" is ``signoff sim signoff/umbrasl
      - The slow corner starves the stage (3.52 ns, no crossing at vref 0.65 V, 80 of 127 bits, no
        first bit).
      - high
-     - well_bias forward-biases the n-well of the PMOS tail, inputs, DAC copies and mux PMOS
-       devices while awake. The stage was resized and the DAC's units share a switch pair a bit.
-     - slice at slow: 0.941 ns at vref 0.6 V, 1.14 and 1.17 ns at 0.55 and 0.65 V. function at
-       slow: 127 bits. calib at slow: first bit at 1.10 us.
+     - well_bias forward-biases the n-well of the PMOS tail, inputs, DAC copies, mux PMOS devices
+       and the driver's PMOS while awake. The stage was resized and the DAC's units share a switch
+       pair a bit.
+     - slice at slow, extracted core: 0.975 ns at vref 0.6 V, 1.18 and 1.22 ns at 0.55 and
+       0.65 V (0.893 ns at vref 0.6 V on the schematic). function at slow: 127 bits. calib at slow
+       (schematic): first bit at 1.10 us.
    * - F2
      - The slow process at 85 C misses the delay row too (1.40 ns).
      - high
      - Closed with F1. well_bias still gives 0.50 V of bias at ss and 85 C.
-     - Crossing ss, 1.08 V, 85 C: 0.736 ns. The project row delay_vref600_slow_hot keeps it.
+     - Crossing ss, 1.08 V, 85 C, extracted core: 0.764 ns. The project row delay_vref600_slow_hot keeps it.
    * - F3
      - The systematic offset moves 8 mV over corners.
      - medium
-     - Not closed. The aim of 2 mV is missed (+1.1, +6.5 and +15.2 mV at slow, tt and fast at
-       vref 0.6 V, up to +24 mV at fast and vref 0.55 V), because the driver's threshold does not
-       follow sb and the short inputs give little gain. The trim range carries it (see F4), and the
+     - Not closed. The aim of 2 mV is missed (-0.78, +5.32 and +15.23 mV at slow, tt and fast at
+       vref 0.6 V, from the trim runs of the mismatch record), because the driver's threshold does
+       not follow sb and the short inputs give little gain. The trim range carries it (see F4), and the
        design notes record the attempts.
      - trim at every corner prints systematic_offset_mv at the three reference levels (row
        trim_systematic_offset).
@@ -143,23 +149,26 @@ with estimated wire loads. A run named "corner" is ``signoff sim signoff/umbrasl
      - The trim range at slow is thin for a 300-sample set.
      - medium
      - The DAC unit is 1/20 of the stage's PMOS half, which sets the step at 1.11 mV at slow.
-     - ``make mismatch``: 300 samples at each corner (doc/mismatch.rst). At slow, 4.5 sigma plus
-       the systematic offset is 13.3 mV against 17.3 mV for 15.5 steps and 14.0 mV for the shorter
-       reach. The worst slow sample is calibrated with ``make calib-sample``.
+     - ``make mismatch``: 300 samples at each corner (the mismatch record). At slow, 4.5 sigma
+       plus the systematic offset is 10.79 mV against 17.26 mV for 15.5 steps and 13.98 mV for the
+       shorter reach. ``make calib-sample`` took the worst slow sample (229, -8.48 mV) to 0.44 mV
+       at code +7, and the worst fast sample (268, +21.66 mV) to 0.004 mV at code -9.
    * - F5
      - The wake bench's operating point falls back to a transient.
      - medium
      - No fallback is left in the wake deck's logs at tt, slow and fast. The calib deck's mismatch
-       samples at slow still fell back, through a floating stack node in well_bias, which now has a
-       sleep pull of its own.
-     - wake at every corner. The run logs hold no "Transient op finished".
+       samples at slow fell back through a floating stack node in well_bias, which now has a sleep
+       pull of its own. With the extracted core, four of the eight fell back again, through stack
+       nodes set by femtoamperes of leakage and no single floating node (design notes). The node
+       shunt went from 1e14 to 1e13 ohm, 100 fA at 1 V.
+     - The sign-off run: no "Transient op finished" in the logs of any bench, and no fallback note.
    * - F6
      - The self-bias loop's stability is not shown.
      - medium
      - The stage brings the tail-gate side of sb out as sbt, and the stability bench breaks the
        loop there with Middlebrook's double injection.
-     - bias_loop_stability at every corner and vref: 61.4 to 78.2 degrees at tt, 51.7 to 60.5 at
-       slow, 60.0 to 72.3 at fast.
+     - bias_loop_stability at every corner and vref: 63.0 to 76.3 degrees at tt, 51.3 to 60.4 at
+       slow, 61.9 to 73.1 at fast.
    * - F7
      - The calibration clock bypasses a real source.
      - low
@@ -173,9 +182,10 @@ with estimated wire loads. A run named "corner" is ``signoff sim signoff/umbrasl
    * - G1
      - The biased stage still needs 2.5 times the speed within the typical current.
      - high
-     - The split was closed step by step (design notes, six recorded attempts). The typical current
-       is 346 uA of 400 uA.
-     - slice at slow and tt. The aim of 0.85 ns at slow is missed on the schematic (0.941 ns).
+     - The split was closed step by step (design notes, six recorded attempts), and the driver's
+       PMOS joined nw once the core was extracted. The typical current is about 355 uA of 400 uA.
+     - slice at slow and tt. The aim of 0.85 ns at slow is missed (0.893 ns on the schematic),
+       and the row holds on the extracted core (0.975 ns against 1.0 ns).
    * - G2
      - Sleep at the commit edge mixes the stored code.
      - medium
@@ -192,12 +202,13 @@ with estimated wire loads. A run named "corner" is ``signoff sim signoff/umbrasl
      - nw cannot settle in 5 ns on a 20 uA output.
      - low
      - well_bias boosts nw at wake and releases the boost on a sensing copy of its diode.
-     - well_bias at every corner (well_settle and well_overshoot). The wake and start-up benches
-       print nw_settle_ns for each case.
+     - well_bias at every corner (well_settle and well_overshoot): 4.68 ns at slow with the
+       driver's PMOS on nw. The wake and start-up benches print nw_settle_ns for each case.
    * - G5
      - Inverter geometry alone cannot hold the systematic offset to 2 mV.
      - low
-     - As F3. A skewed driver and a driver PMOS on nw were measured and not taken.
+     - As F3. Skewed drivers were measured and not taken. The driver's PMOS on nw was taken later for
+       delay, and F3 gives the systematic offset with it.
      - trim and the range check of the mismatch record.
 
 The transistor-level case of R4 is the abort bench: at tt a calibration cut by sleep while the 8 bit
