@@ -28,7 +28,7 @@ xp y a vdd vdd sg13_lv_pmos w=0.3u l=0.13u     $ drives five NAND inputs, static
 xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u     $ as xp
 .ends
 
-.subckt trim_dac sb so pg nw vref sign m3 m2 m1 m0 cal vdd vss
+.subckt trim_dac sb so pg nw vref sign m3 m2 m1 m0 cal en vdd vss
 
 * complements
 xsignb sign signb vdd vss trim_inv
@@ -83,4 +83,14 @@ xso0 so so0b d0 nw sg13_lv_pmos w=0.2u l=0.13u    $ one unit
 xsb0 sb sb0b d0 nw sg13_lv_pmos w=0.2u l=0.13u    $ as xso0
 xsoh so sohb dh nw sg13_lv_pmos w=0.15u l=0.13u   $ half unit
 xsbh sb sbhb dh nw sg13_lv_pmos w=0.15u l=0.13u   $ as xsoh
+
+* sleep pulls
+* In sleep pg turns the units' tails off, and a bit whose switches are off leaves its drain node and the units'
+* tail nodes between off devices, set only by femtoamperes of leakage. Each pull holds its node at vdd, where it
+* sits awake, so that no junction of it in nw has to charge at wake. They sit in the logic well at vdd.
+xpd3 d3 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u    $ minimum, off awake, only holds the node against leakage
+xpd2 d2 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u    $ as xpd3
+xpd1 d1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u    $ as xpd3
+xpd0 d0 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u    $ as xpd3
+xpdh dh en vdd vdd sg13_lv_pmos w=0.3u l=0.13u    $ as xpd3
 .ends

@@ -284,8 +284,9 @@ Crossings of the supply and temperature ranges
 
 The slice, trim, sleep and well_bias benches were run once at the four crossings that the lock's
 corners leave out, with the drawn core extracted (slicer_core) and the other blocks on the
-schematic, after the driver's PMOS joined nw and with the 1e13 ohm node shunt. Each run was made
-with a command of this form, where CROSSING names its own folder::
+schematic, after the driver's PMOS joined nw and the DAC's drain nodes got their sleep pulls, and
+with the 1e13 ohm node shunt. Each run was made with a command of this form, where CROSSING names
+its own folder::
 
     signoff sim signoff/umbraslicer.toml BENCH --corner slow --at temp=85 --out build/cross/CROSSING_BENCH -j 1
     signoff sim signoff/umbraslicer.toml BENCH --corner fast --at temp=-20 --at vdd=1.08 --out ...
@@ -305,25 +306,25 @@ unless the row says otherwise.
      - ff, 1.08 V, 85 C
      - ss, 1.32 V, -20 C
    * - tpLH + tpHL at vref 0.6 V (ns)
-     - 0.764
-     - 0.502
-     - 0.461
-     - 0.681
+     - 0.771
+     - 0.507
+     - 0.465
+     - 0.688
    * - tpLH + tpHL at vref 0.55 and 0.65 V, worse (ns)
-     - 0.836
-     - 0.547
-     - 0.482
-     - 0.861
+     - 0.848
+     - 0.553
+     - 0.487
+     - 0.870
    * - Pulse-width distortion (ps)
-     - 18
-     - 7
-     - 17
-     - 66
+     - 23
+     - 10
+     - 19
+     - 62
    * - Supply current at 400 Mb/s (uA)
-     - 174
-     - 357
-     - 513
-     - 187
+     - 175
+     - 358
+     - 514
+     - 188
    * - Trim step (mV)
      - 1.67
      - 1.91
@@ -350,15 +351,15 @@ unless the row says otherwise.
      - 0.384
      - 0.623
    * - nw settling after en (ns)
-     - 2.24
-     - 1.21
-     - 1.11
-     - 2.14
+     - 2.27
+     - 1.23
+     - 1.12
+     - 1.31
 
 Every crossing meets the rows that hold at the lock's corners. The first cut's 1.40 ns at ss and
-85 C is now 0.764 ns, and the row delay_vref600_slow_hot keeps that crossing in the sign-off. The
+85 C is now 0.771 ns, and the row delay_vref600_slow_hot keeps that crossing in the sign-off. The
 range check of the mismatch record holds at the crossings too: with the largest sigma of the
-record (2.37 mV), ss and 1.32 V needs 4.5 sigma plus 6.8 mV, 17.4 mV, against a shorter reach of
+record (2.47 mV), ss and 1.32 V needs 4.5 sigma plus 6.8 mV, 17.9 mV, against a shorter reach of
 19.1 mV. The systematic offset follows the supply (+6.8 mV at ss and 1.32 V, near zero at ff and
 1.08 V, +15.2 mV at the fast corner's 1.32 V), which shows that sb follows vdd more steeply than
 the driver's threshold.
@@ -370,7 +371,7 @@ supply figure and was not measured on its own. The supply current at the two fas
 exceeds 400 uA, which the specification sets at the typical corner alone; ``signoff sim`` prints
 the typical-only row supply_current as missed at ff, 1.08 V and 85 C, and the slow-only row
 well_forward_bias_slow as missed at both fast crossings, where the plan asks for less bias. At
-ss, 1.32 V and vref 0.55 V the pulse-width distortion is 147 ps, close to the 150 ps that the pwd
+ss, 1.32 V and vref 0.55 V the pulse-width distortion is 143 ps, close to the 150 ps that the pwd
 row sets at vref 0.6 V.
 
 Drawn core missed the delay row at the slow corner
@@ -422,15 +423,23 @@ A clean-clone CI run with the extracted core (``make test``) noted that the cali
 point at the slow corner converged only through ngspice's transient fallback, in mismatch samples
 1, 2, 5 and 6 of 8. Each sample's deck, cut to a 2 ps transient, showed the same in a few seconds.
 A .nodeset from a converged solution was split by block: the well_bias nodes alone let dynamic gmin
-stepping converge. Two circuit changes were tried in a scratch copy: the boost gate's PMOS pair in the
-other order, which ties the stack node norp to vdd in sleep, and a sleep pull on foot. Each moved
-the failure to other samples (2 and 5, then 1, 6 and 7) rather than ending it, so no single node
-floats. The nodes that differ between the converged and the fallback solutions are all stack
-nodes between two off devices, in the DAC's NAND gates, the kit's mux cells and well_bias, set only
-by leakage of a few femtoamperes at ss and -20 C. More source steps (100) made it worse: five
-samples then failed outright. A 1e13 ohm shunt on every node (100 fA at 1 V, in place of 1e14
-ohm) lets all 24 calib samples and every other deck of the sign-off converge by gmin or source
-stepping, in the same cut-down check. In the sleeping receiver at slow it moves the stage's nodes
-by under 1 mV, the stack nodes by up to 14 mV, and the supply current by about 13 pA (sample 3,
-an operating point alone). No circuit change was taken.
+stepping converge. Two changes to well_bias were tried in a scratch copy: the boost gate's PMOS pair
+in the other order, which ties the stack node norp to vdd in sleep, and a sleep pull on foot. Each
+moved the failure to other samples (2 and 5, then 1, 6 and 7) rather than ending it, and neither
+was taken. More source steps (100) made it worse: five samples then failed outright. A 1e13 ohm
+shunt on every node (100 fA at 1 V, in place of 1e14 ohm) let all 24 calib samples and every other
+deck of the sign-off converge by gmin or source stepping, in the same cut-down check.
 
+The next CI run with that shunt then missed well_settle at slow: 5.88 ns against 5 ns, where the
+1e14 ohm shunt had given 4.68 ns, and a tighter reltol (1e-5 and 1e-6) changed neither figure, so
+the difference was in the circuit and not in the time step. The operating points asleep showed
+why: the drain node of each DAC bit whose switches are off, and the tail nodes of its units, sit
+between off devices in sleep, and the shunt alone set them (0.54 to 0.77 V with 1e13 ohm, 0.97 to
+0.99 V with 1e14 ohm). Awake they sit at vdd, so at wake they charge through the units and kick nw
+through their junctions in the well, which stretched the diode's last 20 mV of settling. Each of
+the five drain nodes now has a minimum PMOS to vdd, on in sleep, in the logic well at vdd. With it
+the well settles in 4.05 ns at slow with the 1e13, 1e14 and 1e15 ohm shunts alike (well_bias
+deck, extracted core), and the calib deck's eight samples at slow converge without the fallback
+(``signoff sim signoff/umbraslicer.toml calib --corner slow``). The 1e13 ohm shunt stays. In the
+sleeping receiver at slow it moved the stage's nodes by under 1 mV and the supply current by about
+13 pA (sample 3, an operating point alone, before the pulls).

@@ -79,7 +79,7 @@ typical corner. Work that waits for a later stage stands on the pending list.
      - offset_before is the mean of the +0 and -0 trip points.
      - calib at tt, nominal: 1.03 mV on the first cut, which was the systematic offset of the
        driver's threshold (the trim bench gave 1.04 mV). ``make mismatch`` records sigma over 300
-       samples: 2.28, 2.22 and 2.37 mV at tt, slow and fast.
+       samples: 2.42, 2.42 and 2.47 mV at tt, slow and fast.
    * - S1
      - A cal_req pulse during a calibrating wake drops cal while the search keeps running on live
        data, and raising cal_req during reception cuts the data.
@@ -150,17 +150,19 @@ design notes.
      - medium
      - The DAC unit is 1/20 of the stage's PMOS half, which sets the step at 1.11 mV at slow.
      - ``make mismatch``: 300 samples at each corner (the mismatch record). At slow, 4.5 sigma
-       plus the systematic offset is 10.79 mV against 17.26 mV for 15.5 steps and 13.98 mV for the
-       shorter reach. ``make calib-sample`` took the worst slow sample (229, -8.48 mV) to 0.44 mV
-       at code +7, and the worst fast sample (268, +21.66 mV) to 0.004 mV at code -9.
+       plus the systematic offset is 11.68 mV against 17.40 mV for 15.5 steps and 13.99 mV for the
+       shorter reach. ``make calib-sample`` took the worst slow sample (111, -8.78 mV) to 0.83 mV
+       at code +7, and the worst fast sample (247, +22.07 mV) to 0.78 mV at code -9, each with a
+       first correct bit 1.10 us after en.
    * - F5
      - The wake bench's operating point falls back to a transient.
      - medium
      - No fallback is left in the wake deck's logs at tt, slow and fast. The calib deck's mismatch
        samples at slow fell back through a floating stack node in well_bias, which now has a sleep
-       pull of its own. With the extracted core, four of the eight fell back again, through stack
-       nodes set by femtoamperes of leakage and no single floating node (design notes). The node
-       shunt went from 1e14 to 1e13 ohm, 100 fA at 1 V.
+       pull of its own. With the extracted core, four of the eight fell back again. The node
+       shunt went from 1e14 to 1e13 ohm (100 fA at 1 V), which showed that the DAC's drain nodes
+       float in sleep: the shunt alone set them, and through the well they slowed nw's settling.
+       Each now has a sleep pull to vdd (design notes).
      - The sign-off run: no "Transient op finished" in the logs of any bench, and no fallback note.
    * - F6
      - The self-bias loop's stability is not shown.

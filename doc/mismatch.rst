@@ -14,11 +14,11 @@ You can calibrate one sample again, for example the one with the largest offset,
 +--------+---------+-----------+------------+--------------------+--------+
 | Corner | Samples | Mean (mV) | Sigma (mV) | Largest offset (mV)| Sample |
 +========+=========+===========+============+====================+========+
-| tt     | 300     | +5.35     | 2.28       | +11.85             | 268    |
+| tt     | 300     | +5.21     | 2.42       | +12.13             | 247    |
 +--------+---------+-----------+------------+--------------------+--------+
-| slow   | 300     | -0.76     | 2.22       | -8.48              | 229    |
+| slow   | 300     | -0.88     | 2.42       | -8.75              | 111    |
 +--------+---------+-----------+------------+--------------------+--------+
-| fast   | 300     | +15.31    | 2.37       | +21.66             | 268    |
+| fast   | 300     | +15.15    | 2.47       | +22.07             | 247    |
 +--------+---------+-----------+------------+--------------------+--------+
 
 Trim range
@@ -31,9 +31,9 @@ at vref 0.6 V without mismatch, run at each corner by the same command. The trim
 +--------+-----------+-----------------+-----------------+-----------------+--------------+-------+
 | Corner | Step (mV) | 15.5 steps (mV) | Systematic (mV) | Needed (mV)     | Reach (mV)   | Holds |
 +========+===========+=================+=================+=================+==============+=======+
-| tt     | 2.162     | 33.51           | +5.32           | 15.59           | 25.50        | yes   |
+| tt     | 2.163     | 33.52           | +5.32           | 16.20           | 25.50        | yes   |
 +--------+-----------+-----------------+-----------------+-----------------+--------------+-------+
-| slow   | 1.113     | 17.26           | -0.78           | 10.79           | 13.98        | yes   |
+| slow   | 1.122     | 17.40           | -0.76           | 11.68           | 13.99        | yes   |
 +--------+-----------+-----------------+-----------------+-----------------+--------------+-------+
-| fast   | 3.045     | 47.20           | +15.23          | 25.91           | 32.49        | yes   |
+| fast   | 3.045     | 47.20           | +15.23          | 26.32           | 32.49        | yes   |
 +--------+-----------+-----------------+-----------------+-----------------+--------------+-------+

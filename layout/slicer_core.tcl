@@ -64,7 +64,8 @@ foreach {gate a b y} $nands {
     lappend row_ln [list gaten ${gate}_nb $b [list ~${gate}_mid vss]]
 }
 
-# logic pmos row with its well at vdd, with the self-bias switches and pull first (the clamp is placed later)
+# logic pmos row with its well at vdd, with the self-bias switches and pull first, the DAC's sleep pulls last
+# (the clamp is placed later)
 set row_lp {}
 lappend row_lp [list tgp xtgnp enb {sbt ng}]
 lappend row_lp [list tgp xtgpp enb {sbt pg}]
@@ -74,6 +75,9 @@ lappend row_lp [list gatep xcalb_p cal {calb vdd}]
 foreach {gate a b y} $nands {
     lappend row_lp [list gatep ${gate}_pa $a [list vdd $y]]
     lappend row_lp [list gatep ${gate}_pb $b [list $y vdd]]
+}
+foreach bit {3 2 1 0 h} {
+    lappend row_lp [list gatep xpd$bit en [list d$bit vdd]]
 }
 
 # stage nmos row, in the substrate: tail, then the pair as ABBA
