@@ -230,7 +230,7 @@ list with these figures.
 
 The driver's PMOS later moved into nw for the delay at slow (note "Drawn core missed the delay row
 at the slow corner", below). With it and the extracted core, the trim runs of the mismatch record
-(vref 0.6 V) give -0.78, +5.32 and +15.23 mV at slow, tt and fast.
+(vref 0.6 V) give -0.76, +5.32 and +15.23 mV at slow, tt and fast.
 
 Well bias level against temperature
 -----------------------------------
@@ -440,6 +440,9 @@ through their junctions in the well, which stretched the diode's last 20 mV of s
 the five drain nodes now has a minimum PMOS to vdd, on in sleep, in the logic well at vdd. With it
 the well settles in 4.05 ns at slow with the 1e13, 1e14 and 1e15 ohm shunts alike (well_bias
 deck, extracted core), and the calib deck's eight samples at slow converge without the fallback
-(``signoff sim signoff/umbraslicer.toml calib --corner slow``). The 1e13 ohm shunt stays. In the
+(``signoff sim signoff/umbraslicer.toml calib --corner slow``). The pulls' drain nodes now run down
+to the logic row, and the extracted core puts 3.2 fF between so and the five drain nodes; in the
+clean-clone CI runs before and after the pulls, tpLH + tpHL at slow and vref 0.6 V went from 0.977
+to 0.993 ns, against the 1.0 ns row. The 1e13 ohm shunt stays. In the
 sleeping receiver at slow it moved the stage's nodes by under 1 mV and the supply current by about
 13 pA (sample 3, an operating point alone, before the pulls).

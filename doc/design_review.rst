@@ -128,8 +128,8 @@ design notes.
      - well_bias forward-biases the n-well of the PMOS tail, inputs, DAC copies, mux PMOS devices
        and the driver's PMOS while awake. The stage was resized and the DAC's units share a switch
        pair a bit.
-     - slice at slow, extracted core: 0.975 ns at vref 0.6 V, 1.18 and 1.22 ns at 0.55 and
-       0.65 V (0.893 ns at vref 0.6 V on the schematic). function at slow: 127 bits. calib at slow
+     - slice at slow, extracted core: 0.993 ns at vref 0.6 V, 1.19 and 1.27 ns at 0.55 and
+       0.65 V (0.893 ns at vref 0.6 V on the schematic, before the DAC's sleep pulls). function at slow: 127 bits. calib at slow
        (schematic): first bit at 1.10 us.
    * - F2
      - The slow process at 85 C misses the delay row too (1.40 ns).
@@ -139,7 +139,7 @@ design notes.
    * - F3
      - The systematic offset moves 8 mV over corners.
      - medium
-     - Not closed. The aim of 2 mV is missed (-0.78, +5.32 and +15.23 mV at slow, tt and fast at
+     - Not closed. The aim of 2 mV is missed (-0.76, +5.32 and +15.23 mV at slow, tt and fast at
        vref 0.6 V, from the trim runs of the mismatch record), because the driver's threshold does
        not follow sb and the short inputs give little gain. The trim range carries it (see F4), and the
        design notes record the attempts.
@@ -169,8 +169,8 @@ design notes.
      - medium
      - The stage brings the tail-gate side of sb out as sbt, and the stability bench breaks the
        loop there with Middlebrook's double injection.
-     - bias_loop_stability at every corner and vref: 63.0 to 76.3 degrees at tt, 51.3 to 60.4 at
-       slow, 61.9 to 73.1 at fast.
+     - bias_loop_stability at every corner and vref: 63.5 to 76.4 degrees at tt, 51.3 to 60.3 at
+       slow, 62.7 to 73.5 at fast.
    * - F7
      - The calibration clock bypasses a real source.
      - low
@@ -187,7 +187,7 @@ design notes.
      - The split was closed step by step (design notes, six recorded attempts), and the driver's
        PMOS joined nw once the core was extracted. The typical current is about 355 uA of 400 uA.
      - slice at slow and tt. The aim of 0.85 ns at slow is missed (0.893 ns on the schematic),
-       and the row holds on the extracted core (0.975 ns against 1.0 ns).
+       and the row holds on the extracted core (0.993 ns against 1.0 ns).
    * - G2
      - Sleep at the commit edge mixes the stored code.
      - medium
@@ -204,8 +204,8 @@ design notes.
      - nw cannot settle in 5 ns on a 20 uA output.
      - low
      - well_bias boosts nw at wake and releases the boost on a sensing copy of its diode.
-     - well_bias at every corner (well_settle and well_overshoot): 4.68 ns at slow with the
-       driver's PMOS on nw. The wake and start-up benches print nw_settle_ns for each case.
+     - well_bias at every corner (well_settle and well_overshoot): 4.05 ns at slow with the
+       driver's PMOS on nw and the DAC's sleep pulls. The wake and start-up benches print nw_settle_ns for each case.
    * - G5
      - Inverter geometry alone cannot hold the systematic offset to 2 mV.
      - low
