@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any design work, by reading and arithmetic alone. A second reading of
 the plan added three cases (S1 to S3). The table gives each failing case, its severity, the fix, and
-the test or run that covers it now. Runs named "tt" are schematic runs of ``signoff sim`` at the
-typical corner. Work that waits for a later stage stands on the pending list.
+the test or run that covers it now. Figures come from the clean-clone sign-off run that the README
+names under Results, with the core extracted and the other blocks on the schematic, unless an entry
+says that a figure is the first cut's. Work that waits for a later stage stands on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -22,21 +23,21 @@ typical corner. Work that waits for a later stage stands on the pending list.
      - The half unit is off while cal is high, so trials fall on whole steps and the sign is decided
        at zero. It turns on in the stored code, which lands midway.
      - Logic bench, residual sweep over +-16 steps in 0.01-step increments (3201 wakes, worst
-       residual 0.50 step). calib at tt: 0.29 mV after trim.
+       residual 0.50 step). calib at every corner: at most 1.01 mV after trim over 8 samples.
    * - R2
      - DAC units on pg stay saturated while the tail is in triode, so the step moves 2 to 10 times
        over corners.
      - high
      - Each unit is a 1/20 replica of the PMOS half-branch (a device on pg in series with a device
        gated by vref). A DC check of one unit gave 0.76 mV (ss, -20 C) to 2.66 mV (ff, 85 C).
-     - trim at tt: 1.55 mV step, 19.4 mV reach. Every corner and the crossings wait for the corner
-       work.
+     - trim at every corner and vref: a step of 1.95 to 2.17 mV at tt, 0.93 to 1.13 mV at slow
+       and 2.67 to 3.22 mV at fast. The crossings are in the design notes.
    * - R3
      - The slow-corner delay split does not close with a tapered driver behind a slow so edge.
      - high
      - The driver is one inverter (see the design notes), and the clamp sits on so.
-     - driver and slice benches. At tt the sum is 0.77 ns. The slow corner is not met yet and is
-       pending.
+     - driver and slice benches at every corner: tpLH + tpHL is 0.544, 0.993 and 0.387 ns at tt,
+       slow and fast.
    * - R4
      - Sleep or a stopped clock during a search leaves cal high and a trial code stored.
      - high
@@ -51,7 +52,7 @@ typical corner. Work that waits for a later stage stands on the pending list.
      - valid_ns is the last moment out is outside its band within 50 ns of en, and a run fails if
        out is wrong at the window's end. A third wake case stores +15 with the pad midway between
        the +0 and +15 trip points. first_bit uses running data and en 1 ns after a clock edge.
-     - wake at tt (worst 0.56 ns on the first cut). tests/test_settle.py checks the wake and
+     - wake at every corner: worst 2.60, 3.85 and 2.08 ns at tt, slow and fast. tests/test_settle.py checks the wake and
        start-up measurement on known answers (a clean edge, a doubled delay, a glitch, no crossing,
        a wrong level, a late settle), and tests/test_bits.py checks the bit measurement. The planted
        fault wake_pg_held opens the switches to the PMOS tail gate, and the wake row must fail.
@@ -59,13 +60,13 @@ typical corner. Work that waits for a later stage stands on the pending list.
      - The DAC's full scale and LSB contradicted, and no run saw the DAC current.
      - medium
      - The unit is sized from the step. slice reports the current at codes +15 and -15.
-     - slice at tt: 126 uA at +0, up to 144 uA at full scale.
+     - slice at tt: 356 uA at +0, 412 and 350 uA at codes +15 and -15.
    * - R7
      - A calibrating wake connected the data pin for two to three cycles.
      - low-medium
      - cal rises combinationally with en and a latched cal_req, and ready falls with it.
-     - Logic bench (cal with no clock edge). calib at tt prints pad_charge_fc (1.7 fC) and
-       cal_asleep_v.
+     - Logic bench (cal with no clock edge). calib at every corner prints pad_charge_fc (0.17,
+       0.15 and 0.79 fC at tt, slow and fast) and cal_asleep_v.
    * - R8
      - Output polarity, clamp and trim sign were unstated.
      - low
@@ -91,7 +92,7 @@ typical corner. Work that waits for a later stage stands on the pending list.
      - medium
      - idd_analog_na adds every terminal (vdd, vref, pad) whose mean current flows inward, at each
        pad state.
-     - sleep at the fast corner: 80 to 99 nA over the three pad states.
+     - sleep at the fast corner: 125 to 144 nA over the three pad states.
    * - S3
      - en falling at the copy edge can leave a mixed stored code with ready high.
      - high
