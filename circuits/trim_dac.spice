@@ -86,8 +86,8 @@ xsbh sb sbhb dh nw sg13_lv_pmos w=0.15u l=0.13u   $ as xsoh
 
 * sleep pulls
 * In sleep pg turns the units' tails off, and a bit whose switches are off leaves its drain node and the units'
-* tail nodes between off devices, set only by femtoamperes of leakage. Each pull holds its node at vdd, where it
-* sits awake, so that no junction of it in nw has to charge at wake. They sit in the logic well at vdd.
+* tail nodes between off devices, set only by femtoamperes of leakage. Each pull holds its node at vdd, where an
+* off bit's node sits awake, so that no junction of it in nw has to charge at wake. They sit in the logic well.
 xpd3 d3 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u    $ minimum, off awake, only holds the node against leakage
 xpd2 d2 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u    $ as xpd3
 xpd1 d1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u    $ as xpd3
