@@ -11,31 +11,42 @@ OSDI_DIR  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 SHELL       := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 
-.PHONY: all cosim cosim-smoke logic-bench logic-build synth includes function test signoff mismatch calib-sample layout layout-rules layout-plot clean
+.PHONY: all cosim cosim-smoke logic-bench logic-build flow gates includes function test signoff mismatch calib-sample layout layout-rules layout-plot clean
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-all: cosim logic-build synth
+all: cosim logic-build gates
+
+# Stock OpenROAD flow on the logic
+FLOW_DIR     := build/flow
+FLOW_RESULTS := $(FLOW_DIR)/results/ihp-sg13g2/umbraslicer_cal/base
+
+flow: $(FLOW_RESULTS)/6_final.v
+
+$(FLOW_RESULTS)/6_final.v: $(RTL) $(wildcard flow/*) scripts/flow_figures.py
+	@flow/run.sh $(FLOW_DIR) || { rm -f $@; exit 1; }
 
 # Gate netlist of the logic for the sleep bench
-# The typical Liberty only chooses the cells. The bench runs their SPICE.
-SYNTH_DIR := build/synth
-LIBERTY   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+# The flow's final netlist, with its buffers, tie cells and clock tree, is
+# written on the kit's cell SPICE with a supply for each leakage group. The
+# flow leaves its fill cells, which hold no transistors, out of that netlist.
+# The Liberty only gives the cells' pins.
+GATES_DIR  := build/gates
+LIBERTY    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+GATE_PORTS := clk rst_n en cal_req slice trim0 trim1 trim2 trim3 trim4 cal ready
 
-synth: $(SYNTH_DIR)/umbraslicer_cal_gates.spice
+gates: $(GATES_DIR)/umbraslicer_cal_gates.spice
 
-$(SYNTH_DIR)/umbraslicer_cal.json: $(RTL)
-	@echo "synth: mapping the logic to sg13g2_stdcell"
-	@mkdir -p $(SYNTH_DIR)
-	@yosys -q -l $(SYNTH_DIR)/yosys.log -p "read_slang $(RTL); synth -top umbraslicer_cal -flatten; \
-		dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); \
-		hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; splitnets -ports; opt_clean -purge; \
-		stat -liberty $(LIBERTY); write_json $@" > /dev/null
+$(GATES_DIR)/umbraslicer_cal.json: $(FLOW_RESULTS)/6_final.v
+	@echo "gates: reading the flow's final netlist"
+	@mkdir -p $(GATES_DIR)
+	@yosys -q -l $(GATES_DIR)/yosys.log -p "read_liberty -lib $(LIBERTY); read_verilog $<; \
+		hierarchy -check -top umbraslicer_cal; splitnets -ports; write_json $@" > /dev/null
 
-$(SYNTH_DIR)/umbraslicer_cal_gates.spice: $(SYNTH_DIR)/umbraslicer_cal.json scripts/gate_netlist.py
-	@python3 scripts/gate_netlist.py $< $(CELL_SPICE) $@
+$(GATES_DIR)/umbraslicer_cal_gates.spice: $(GATES_DIR)/umbraslicer_cal.json scripts/gate_netlist.py
+	@python3 scripts/gate_netlist.py $< $(CELL_SPICE) $@ --groups --ports "$(GATE_PORTS)"
 
 logic-build: $(LOGIC_DIR)/bench/Vumbraslicer_cal $(LOGIC_DIR)/reset_test.vvp
 
@@ -214,4 +225,4 @@ logic-bench: $(LOGIC_DIR)/bench/Vumbraslicer_cal $(LOGIC_DIR)/reset_test.vvp $(T
 	@grep '^reset_unknowns = ' $(LOGIC_DIR)/reset.log
 
 clean:
-	rm -rf $(COSIM_DIR) $(LOGIC_DIR) $(SYNTH_DIR)
+	rm -rf $(COSIM_DIR) $(LOGIC_DIR) $(FLOW_DIR) $(GATES_DIR)

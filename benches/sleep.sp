@@ -1,7 +1,7 @@
 * umbraslicer sleep bench
 
 .include circuits/umbraslicer_analog.spice
-.include build/synth/umbraslicer_cal_gates.spice
+.include build/gates/umbraslicer_cal_gates.spice
 .param vdd=1.32 vref=0.6 ui=2.5n edge=0.5n
 .csparam level={vdd}
 
@@ -10,6 +10,11 @@ vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 * The logic's supply ramps up after the operating point, because the gate netlist's latches stall it at ss and -20 C.
 vlogic vlogic 0 pwl(0 0 1n {vdd})
+
+* one zero-volt source a leakage group of the logic
+vregister vlogic vlogic_register 0
+vsearch vlogic vlogic_search 0
+vsync vlogic vlogic_sync 0
 
 * reference and pad through 50 ohm
 vvref vrefsrc 0 {vref}
@@ -31,14 +36,14 @@ xbm trimmag magsrc vddl 0 sg13g2_buf_1
 xdut pad vref out en cal trim4 trimmag trimmag trimmag trimmag vdd 0 umbraslicer_analog
 cload out 0 50f
 
-* the logic as kit cells on its own supply, reset as it powers up, clock stopped
+* the logic as placed kit cells on its own supply, reset as it powers up, clock stopped
 vrst rstsrc 0 pwl(0 0 3n 0 3.1n {vdd})
 vclk clksrc 0 0
 vreq reqsrc 0 0
 xbrst rst rstsrc vddl 0 sg13g2_buf_1
 xbclk clk clksrc vddl 0 sg13g2_buf_1
 xbreq req reqsrc vddl 0 sg13g2_buf_1
-xlogic clk rst en req out logic0 logic1 logic2 logic3 logic4 logiccal logicready vlogic 0 umbraslicer_cal
+xlogic clk rst en req out logic0 logic1 logic2 logic3 logic4 logiccal logicready vlogic_register vlogic_search vlogic_sync 0 umbraslicer_cal
 
 .control
 * Leakage from vref and pad bypasses vdd, so every terminal that draws current inward is added.
@@ -80,6 +85,9 @@ meas tran ivdd avg i(vdd) from=21n to=41n
 meas tran ivref avg i(vvref) from=21n to=41n
 meas tran ipad avg i(vpad) from=21n to=41n
 meas tran ilogic avg i(vlogic) from=21n to=41n
+meas tran iregister avg i(vregister) from=21n to=41n
+meas tran isearch avg i(vsearch) from=21n to=41n
+meas tran isync avg i(vsync) from=21n to=41n
 let inward = 0
 if ivdd < 0
   let inward = inward - ivdd
@@ -94,5 +102,11 @@ let total = inward*1e9
 echo "idd_analog_na = $&total"
 let logic = -ilogic*1e9
 echo "idd_logic_na = $&logic"
+let register = iregister*1e9
+let search = isearch*1e9
+let sync = isync*1e9
+echo "idd_logic_register_na = $&register"
+echo "idd_logic_search_na = $&search"
+echo "idd_logic_sync_na = $&sync"
 .endc
 .end

@@ -180,8 +180,11 @@ design notes.
    * - F8
      - The logic's sleep leakage is twelve times the analog blocks'.
      - low
-     - Reported by group once the logic's flow netlist exists.
-     - Not run yet. The flow is on the pending list. sleep at fast gives 1164 nA for the logic.
+     - Reported by group on the flow's final netlist: the code register, the search and the
+       synchronisers each draw through a source of their own.
+     - ``signoff sim signoff/umbraslicer.toml sleep --corner fast``, the flow's netlist on the kit's
+       cell SPICE without wiring: 1732 nA for the logic, of which 771 nA in the code register, 792 nA
+       in the search and 170 nA in the synchronisers (1164 nA on the Yosys-mapped cells before).
    * - G1
      - The biased stage still needs 2.5 times the speed within the typical current.
      - high

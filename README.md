@@ -11,9 +11,10 @@ corners, and slices and trims at the four crossings of the supply and temperatur
 corners leave out. The PMOS half of the stage, the DAC's copies of it, the mux's PMOS devices and the driver's
 PMOS sit in one n-well, nw, which well_bias forward-biases while the receiver is awake and ties to
 vdd in sleep. The core (stage and trim DAC) is drawn in Magic and its extracted netlist, with
-wiring capacitance, stands in every sign-off row that uses it. The behavioural model, the logic's
-place-and-route flow and the 1.8 V input range are not built yet, two aims of the architecture
-are missed, and `signoff/pending` lists each of them.
+wiring capacitance, stands in every sign-off row that uses it. The logic is placed and routed by
+the kit's stock OpenROAD flow, and the sleep bench runs the flow's final netlist on the kit's cell
+SPICE. The behavioural model and the 1.8 V input range are not built yet, two aims of the
+architecture are missed, and `signoff/pending` lists each of them.
 
 ## Block diagram
 
@@ -97,8 +98,9 @@ fast (ff, 85 C, 1.32 V); offsets after trim are over the 8-sample mismatch set a
 
 The logic bench (Verilator, around a model of the slicer) gives 0 failures and the Icarus reset test
 0 unknown outputs. Not measured yet, and on `signoff/pending`: the model's delay against the
-transistors' (model_delay), and the logic's routing violations and its slack at the slow and fast
-corners (flow_violations, flow_slack_slow, flow_slack_fast).
+transistors' (model_delay). The flow rows (flow_violations, flow_slack_slow, flow_slack_fast) and
+the logic's leakage by group were built after this run, so the table holds neither, and its logic
+leakage is that of the Yosys-mapped cells that came before the flow's netlist.
 
 Two aims of the architecture are missed, after the recorded attempts in the design notes, and stay on
 `signoff/pending`: tpLH + tpHL at slow is 0.893 ns on the schematic against an aim of 0.85 ns (the
@@ -127,7 +129,8 @@ sign-off.
 ## Running it
 
 You need the `signoff` command, the project's sign-off tool, installed on the machine; ngspice 45
-with its XSPICE code models; Verilator; Icarus Verilog; Yosys with read_slang; Magic and a Python
+with its XSPICE code models; Verilator; Icarus Verilog; Yosys with read_slang; OpenROAD-flow-scripts
+under `FLOW_HOME`, with OpenROAD and OpenSTA; Magic and a Python
 with the klayout module (`PYTHON_EXE`) for the layout; Python 3 with numpy and pytest; and the IHP
 SG13G2 PDK under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`, and `SIGNOFF FAIL` that
@@ -150,8 +153,9 @@ Run the tests and the whole sign-off of every configuration in `signoff/`:
 
     make test
 
-`make test` builds the d_cosim library, the logic benches and the logic's gate netlist (Yosys onto
-sg13g2_stdcell, written as SPICE by `scripts/gate_netlist.py` for the sleep bench), draws the core,
+`make test` builds the d_cosim library and the logic benches, runs the stock OpenROAD flow on the
+logic (`flow/run.sh`, about a minute on two cores) and writes its final netlist as SPICE with
+`scripts/gate_netlist.py` for the sleep bench, draws the core,
 runs pytest, runs `signoff run` on each configuration and prints `signoff/pending`. CI runs the same
 through `.ci/run`; the run above took 27 minutes on 8 cores, two more than the 25 minutes aimed at.
 
@@ -162,8 +166,9 @@ through `.ci/run`; the run above took 27 minutes on 8 cores, two more than the 2
 | circuits/ | One hand-written SPICE subcircuit a block |
 | layout/ | The Magic script that draws slicer_core, the rule measurements that the kit's DRC deck leaves out, and the picture's generator |
 | rtl/ | The calibration logic and its d_cosim wrapper |
+| flow/ | The logic's configuration, constraints and run script for the stock OpenROAD flow, and the OpenSTA script that times its result at each corner |
 | benches/ | ngspice decks for the sign-off rows, the logic include and the generated PRBS7 sources |
-| scripts/ | The PRBS7 generator, the gate netlist writer and the measurements that benches run after ngspice (bits, first bit, settling, loop gain, mismatch record) |
+| scripts/ | The PRBS7 generator, the gate netlist writer, the flow's figures and the measurements that benches run after ngspice (bits, first bit, settling, loop gain, mismatch record) |
 | tests/ | pytest tests, the Verilator logic bench, the Icarus reset test, planted faults and test cases |
 | signoff/ | The configurations, the locked limits and the pending list |
 | doc/ | Design review, design notes, the mismatch record and the layout picture |
