@@ -183,8 +183,8 @@ design notes.
      - Reported by group on the flow's final netlist: the code register, the search and the
        synchronisers each draw through a source of their own.
      - ``signoff sim signoff/umbraslicer.toml sleep --corner fast``, the flow's netlist on the kit's
-       cell SPICE without wiring: 1732 nA for the logic, of which 771 nA in the code register, 792 nA
-       in the search and 170 nA in the synchronisers (1164 nA on the Yosys-mapped cells before).
+       cell SPICE without wiring: 1737 nA for the logic, of which 775 nA in the code register, 815 nA
+       in the search and 147 nA in the synchronisers (1164 nA on the Yosys-mapped cells before).
    * - G1
      - The biased stage still needs 2.5 times the speed within the typical current.
      - high
