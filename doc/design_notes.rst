@@ -446,3 +446,31 @@ clean-clone CI runs before and after the pulls, tpLH + tpHL at slow and vref 0.6
 to 0.993 ns, against the 1.0 ns row. The 1e13 ohm shunt stays. In the
 sleeping receiver at slow it moved the stage's nodes by under 1 mV and the supply current by about
 13 pA (sample 3, an operating point alone, before the pulls).
+
+Placed logic leaks more than the mapped logic
+---------------------------------------------
+
+The sleep bench now runs the logic as the stock OpenROAD flow places and routes it, and at the fast
+corner the logic leaks 1737 nA, against 1164 nA for the same RTL mapped by Yosys alone. The flow
+adds 47 cells: 16 hold delay cells (most on the paths from the trial register to the code banks),
+9 clock buffers with 7 dummy loads, and input, output and placement buffers, and its synthesis
+recodes the state register one-hot. The figure is reported and not limited. By group it is 775 nA
+in the code register, 815 nA in the search and 147 nA in the synchronisers (``signoff sim
+signoff/umbraslicer.toml sleep --corner fast``).
+
+Gate netlist writer met the flow's netlist
+------------------------------------------
+
+Two things in the flow's final netlist stopped or would have misled the gate netlist writer. The
+clock tree's dummy loads are inverters with nothing on their outputs, which the writer rejected, so
+an unconnected output now gets a node of its own. The flow also lists the module's ports in
+alphabetical order, not in the RTL's, and written as they came the sleep bench would have joined the
+trim bits to the wrong nodes. The writer now takes the subcircuit's port order from the Makefile and
+fails when it does not match the netlist's ports.
+
+Hold repair stops at its margin
+-------------------------------
+
+Hold repair at the fast corner stops once the slack reaches HOLD_SLACK_MARGIN, so the worst hold
+slack there ends at 0.20 ns, the margin itself, with 16 delay cells inserted. Setup slack is 18 ns
+at both corners.
