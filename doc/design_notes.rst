@@ -472,5 +472,5 @@ Hold repair stops at its margin
 -------------------------------
 
 Hold repair at the fast corner stops once the slack reaches HOLD_SLACK_MARGIN, so the worst hold
-slack there ends at 0.20 ns, the margin itself, with 16 delay cells inserted. Setup slack is 18.2 ns at slow and 19.2 ns at
-fast.
+slack there ends at 0.20 ns, the margin itself, with 16 delay cells inserted. Setup slack is 18.2 ns
+at slow and 19.2 ns at fast.
