@@ -127,6 +127,18 @@ layout-rules: $(LAYOUT_DIR)/slicer_core.gds
 layout-plot: $(LAYOUT_DIR)/slicer_core.gds
 	$(PYTHON_EXE) layout/plot.py $< --output doc/slicer_core_layout.png
 
+# Datasheet plots
+# PLOTS_SIGNOFF may list several folders, for example the --out folders of
+# signoff sim runs, each laid out as a sign-off run.
+PLOTS_SIGNOFF ?= build/signoff/umbraslicer
+PLOTS_YIELD   ?= build/yield
+PLOTS_OPTIONS ?=
+
+.PHONY: plots
+plots: layout-plot
+	python3 scripts/plots.py $(foreach run,$(PLOTS_SIGNOFF),--signoff $(run)) \
+		--mismatch $(MISMATCH_DIR) --mismatch-samples $(MISMATCH_SAMPLES) --yield $(PLOTS_YIELD) $(PLOTS_OPTIONS)
+
 # Tests, then the whole sign-off of every configuration
 test: all
 	python3 -m pytest -q tests

@@ -55,6 +55,15 @@ echo "tplh_ns = $&tplh"
 let phase = (out_at_high gt 0.9*level)*(out_at_low lt 0.1*level)
 echo "phase_ok = $&phase"
 
+* waveform of six bits around the measured edges
+* The cut-tstart and cut-tstop vectors bound the copy that cutout makes, and
+* twelve digits keep close time points apart in the record.
+let cut-tstart = 12n
+let cut-tstop = 27n
+cutout v(pad) v(vref) v(out)
+set numdgt=12
+wrdata slice.dat v(pad) v(vref) v(out)
+
 * codes +15 and -15
 alter vmag dc = $&level
 tran 5p 32n

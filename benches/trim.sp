@@ -139,5 +139,19 @@ echo "range_mv = $&range"
 echo "reach_up_mv = $&reach_up"
 echo "reach_down_mv = $&reach_down"
 echo "systematic_offset_mv = $&systematic"
+
+* trip points less vref, for the datasheet's plot
+let trip_m15_mv = $trip_m15 - ref
+let trip_m1_mv = $trip_m1 - ref
+let trip_m0_mv = $trip_m0 - ref
+let trip_p0_mv = $trip_p0 - ref
+let trip_p1_mv = $trip_p1 - ref
+let trip_p15_mv = $trip_p15 - ref
+echo "trip_m15_mv = $&trip_m15_mv"
+echo "trip_m1_mv = $&trip_m1_mv"
+echo "trip_m0_mv = $&trip_m0_mv"
+echo "trip_p0_mv = $&trip_p0_mv"
+echo "trip_p1_mv = $&trip_p1_mv"
+echo "trip_p15_mv = $&trip_p15_mv"
 .endc
 .end

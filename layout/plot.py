@@ -3,25 +3,17 @@
 
 import argparse
 import os
-import struct
 import sys
-import zlib
 from pathlib import Path
 
 import klayout.db as db
 import klayout.lay as lay
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+from png_comment import mark_generated  # noqa: E402
+
 LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 SHOWN = {(1, 0), (5, 0), (31, 0), (8, 0), (10, 0), (30, 0), (50, 0), (30, 25), (50, 25)}
-
-
-def mark_generated(path, text):
-    """Insert a tEXt chunk with text after the PNG header chunk, so the file says where it came from."""
-    data = path.read_bytes()
-    header_end = 8 + 8 + struct.unpack(">I", data[8:12])[0] + 4
-    body = b"Comment\0" + text.encode("latin-1")
-    chunk = struct.pack(">I", len(body)) + b"tEXt" + body + struct.pack(">I", zlib.crc32(b"tEXt" + body))
-    path.write_bytes(data[:header_end] + chunk + data[header_end:])
 
 
 def main(argv=None):

@@ -128,7 +128,7 @@ sign-off.
 
 You need the `signoff` command, the project's sign-off tool, installed on the machine; ngspice 45
 with its XSPICE code models; Verilator; Icarus Verilog; Yosys with read_slang; Magic and a Python
-with the klayout module (`PYTHON_EXE`) for the layout; Python 3 with numpy and pytest; and the IHP
+with the klayout module (`PYTHON_EXE`) for the layout; Python 3 with numpy, matplotlib and pytest; and the IHP
 SG13G2 PDK under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`, and `SIGNOFF FAIL` that
 one does not.
@@ -145,6 +145,16 @@ Record the mismatch set, and calibrate one sample of it again:
 
     make mismatch
     make calib-sample CORNER=slow SAMPLE=111
+
+Draw the datasheet's plots into doc/plots/ from the sign-off run in build/signoff/umbraslicer, the
+mismatch record and the model's yield record in build/yield:
+
+    make plots
+
+`PLOTS_SIGNOFF` takes other folders laid out as a sign-off run, for example the `--out` folders of
+`signoff sim` runs, and `PLOTS_OPTIONS=--no-yield` draws the offset after trim from the transistors
+alone, which the plot then says. Each plot's title names its bench, its netlist and the kind of run,
+and its PNG comment holds the command that drew it.
 
 Run the tests and the whole sign-off of every configuration in `signoff/`:
 
@@ -163,7 +173,7 @@ through `.ci/run`; the run above took 27 minutes on 8 cores, two more than the 2
 | layout/ | The Magic script that draws slicer_core, the rule measurements that the kit's DRC deck leaves out, and the picture's generator |
 | rtl/ | The calibration logic and its d_cosim wrapper |
 | benches/ | ngspice decks for the sign-off rows, the logic include and the generated PRBS7 sources |
-| scripts/ | The PRBS7 generator, the gate netlist writer and the measurements that benches run after ngspice (bits, first bit, settling, loop gain, mismatch record) |
+| scripts/ | The PRBS7 generator, the gate netlist writer and the measurements that benches run after ngspice (bits, first bit, settling, loop gain, mismatch record), and the datasheet's plots |
 | tests/ | pytest tests, the Verilator logic bench, the Icarus reset test, planted faults and test cases |
 | signoff/ | The configurations, the locked limits and the pending list |
-| doc/ | Design review, design notes, the mismatch record and the layout picture |
+| doc/ | Design review, design notes, the mismatch record, the layout picture and the datasheet's plots |
