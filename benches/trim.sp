@@ -141,17 +141,17 @@ echo "reach_down_mv = $&reach_down"
 echo "systematic_offset_mv = $&systematic"
 
 * trip points less vref, for the datasheet's plot
-let trip_m15_mv = $trip_m15 - ref
-let trip_m1_mv = $trip_m1 - ref
-let trip_m0_mv = $trip_m0 - ref
-let trip_p0_mv = $trip_p0 - ref
-let trip_p1_mv = $trip_p1 - ref
-let trip_p15_mv = $trip_p15 - ref
-echo "trip_m15_mv = $&trip_m15_mv"
-echo "trip_m1_mv = $&trip_m1_mv"
-echo "trip_m0_mv = $&trip_m0_mv"
-echo "trip_p0_mv = $&trip_p0_mv"
-echo "trip_p1_mv = $&trip_p1_mv"
-echo "trip_p15_mv = $&trip_p15_mv"
+let minus15 = $trip_m15 - ref
+let minus1 = $trip_m1 - ref
+let minus0 = $trip_m0 - ref
+let plus0 = $trip_p0 - ref
+let plus1 = $trip_p1 - ref
+let plus15 = $trip_p15 - ref
+echo "trip_minus15_mv = $&minus15"
+echo "trip_minus1_mv = $&minus1"
+echo "trip_minus0_mv = $&minus0"
+echo "trip_plus0_mv = $&plus0"
+echo "trip_plus1_mv = $&plus1"
+echo "trip_plus15_mv = $&plus15"
 .endc
 .end

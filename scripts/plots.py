@@ -31,7 +31,7 @@ EXTRACTED_MARK = "* slicer_core, extracted by Magic"
 # Trim codes as the bench runs them, placed at sign x (magnitude + 1/2) steps,
 # because the half unit is on at every code.
 TRIM_CODES = (("-15", -15.5), ("-1", -1.5), ("-0", -0.5), ("+0", 0.5), ("+1", 1.5), ("+15", 15.5))
-TRIM_FIGURES = tuple(f"trip_{label.replace('-', 'm').replace('+', 'p')}_mv" for label, _ in TRIM_CODES)
+TRIM_FIGURES = tuple(f"trip_{label.replace('-', 'minus').replace('+', 'plus')}_mv" for label, _ in TRIM_CODES)
 
 WHERE = re.compile(r"(?P<corner>[^\s=]+)(?P<params>(?: [^\s=]+=[^\s=]+)*)(?: sample (?P<sample>\d+))?")
 PRINTED = re.compile(r"(?P<name>\w+) = (?P<value>\S+)")
@@ -161,6 +161,22 @@ def one_netlist(runs):
     return kinds.pop()
 
 
+def run_source(runs):
+    """Say whether runs, each ROOT/spec/BENCH/NAME, come from sign-off runs or signoff sim runs."""
+    roots = {Path(run).parents[2] for run in runs}
+    signed_off = {(root / "report.json").is_file() for root in roots}
+    plural = "s" if len(roots) > 1 else ""
+    if signed_off == {True}:
+        return f"sign-off run{plural}"
+    if signed_off == {False}:
+        return f"signoff sim run{plural}"
+    return "sign-off and signoff sim runs"
+
+
+def describe(runs):
+    return f"{one_netlist(runs)}, {run_source(runs)}"
+
+
 def folder_name(corner, vref, temp=None, sample=None):
     name = corner if temp is None else f"{corner}_temp_{temp:g}"
     name += f"_vref_{vref:g}"
@@ -177,14 +193,6 @@ class Runs:
         self.entries = []
         for folder in self.folders:
             self.entries += read_values(folder / "spec" / "values.csv")
-
-    def source(self):
-        signed_off = {(folder / "report.json").is_file() for folder in self.folders}
-        if signed_off == {True}:
-            return "sign-off run" if len(self.folders) == 1 else "sign-off runs"
-        if signed_off == {False}:
-            return "signoff sim run" if len(self.folders) == 1 else "signoff sim runs"
-        return "sign-off and signoff sim runs"
 
     def find(self, row, unit, corner, sample=None, **params):
         found = [entry for entry in self.entries if entry.row == row and entry.where.matches(corner, sample, **params)]
@@ -348,7 +356,7 @@ def corner_label(corners, name):
 # Data of each plot
 
 def trim_data(runs):
-    """Return {vref: {corner: [trip point less vref, mV, at each code]}} and the netlist."""
+    """Return {vref: {corner: [trip point less vref, mV, at each code]}} and the runs' description."""
     drawn = None
     for corner in CORNERS:
         found = runs.vrefs("trim", corner)
@@ -366,11 +374,11 @@ def trim_data(runs):
             printed = read_printed(run / "run.log", TRIM_FIGURES)
             data[vref][corner] = [printed[name] for name in TRIM_FIGURES]
             folders.append(run)
-    return data, one_netlist(folders)
+    return data, describe(folders)
 
 
 def delay_data(runs, hot_temp):
-    """Return {corner: {vref: tpLH + tpHL in ns}}, the slow corner when hot and the netlist."""
+    """Return {corner: {vref: tpLH + tpHL in ns}}, the slow corner when hot and the runs' description."""
     data = {}
     folders = []
     for corner in CORNERS:
@@ -381,7 +389,7 @@ def delay_data(runs, hot_temp):
             folders.append(runs.run("slice", corner, vref))
     hot = runs.figure("delay_vref600_slow_hot", "ns", "slow", temp=hot_temp, vref=VREF)
     folders.append(runs.run("slice", "slow", VREF, temp=hot_temp))
-    return data, hot, one_netlist(folders)
+    return data, hot, describe(folders)
 
 
 def waveform_data(runs, vdd):
@@ -395,11 +403,11 @@ def waveform_data(runs, vdd):
     # two agree within a few picoseconds once the pattern has settled.
     if abs(measured - printed) > 0.01:
         raise PlotError(f"{run}: record gives tpLH + tpHL {measured:.4f} ns, the run printed {printed:.4f} ns")
-    return time, traces, delays, core_netlist(run)
+    return time, traces, delays, describe([run])
 
 
 def offset_data(runs, mismatch, yield_folder, samples, trimmed_samples):
-    """Return the offsets before and after trim at each corner, and the netlists."""
+    """Return the offsets before and after trim at each corner, with the netlist and runs of each."""
     before = {}
     before_runs = []
     for corner in CORNERS:
@@ -423,7 +431,7 @@ def offset_data(runs, mismatch, yield_folder, samples, trimmed_samples):
     model = None
     if yield_folder is not None:
         model = {corner: read_yield(Path(yield_folder) / f"{corner}.csv")["offset_after_mv"] for corner in CORNERS}
-    return before, one_netlist(before_runs), after, one_netlist(after_runs), model
+    return before, one_netlist(before_runs), after, describe(after_runs), model
 
 
 # Drawing
@@ -444,7 +452,7 @@ def save(pyplot, picture, path, command):
     report(f"wrote {path}, {path.stat().st_size // 1024} kB")
 
 
-def plot_trim(data, netlist, source, config, path, command):
+def plot_trim(data, source, config, path, command):
     pyplot = figure()
     from matplotlib.lines import Line2D
     picture, (whole, middle) = pyplot.subplots(1, 2, figsize=SIZE_INCHES, width_ratios=(3, 2))
@@ -477,12 +485,12 @@ def plot_trim(data, netlist, source, config, path, command):
                        label=f"vref {vref:g} V") for vref in data]
     whole.legend(handles=handles, loc="upper left", fontsize=7)
     picture.suptitle(f"Trip point against trim code, codes drawn at sign \u00d7 (magnitude + 1/2) steps\n"
-                     f"trim bench, {netlist}, {source}", fontsize=9)
+                     f"trim bench, {source}", fontsize=9)
     picture.tight_layout()
     save(pyplot, picture, path, command)
 
 
-def plot_delay(data, hot, netlist, source, config, path, command):
+def plot_delay(data, hot, source, config, path, command):
     pyplot = figure()
     picture, axes = pyplot.subplots(figsize=SIZE_INCHES)
     for corner, delays in data.items():
@@ -502,14 +510,14 @@ def plot_delay(data, hot, netlist, source, config, path, command):
     axes.set_ylim(0, max(config["delay_ns"].values()) * 1.35)
     axes.set_xlabel("vref (V)")
     axes.set_ylabel("tpLH + tpHL (ns)")
-    axes.set_title(f"tpLH + tpHL against vref, \u00b1150 mV swing, code +0\nslice bench, {netlist}, {source}")
+    axes.set_title(f"tpLH + tpHL against vref, \u00b1150 mV swing, code +0\nslice bench, {source}")
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="upper center", ncol=2)
     picture.tight_layout()
     save(pyplot, picture, path, command)
 
 
-def plot_waveform(time, traces, delays, config, netlist, source, path, command):
+def plot_waveform(time, traces, delays, config, source, path, command):
     pyplot = figure()
     picture, axes = pyplot.subplots(figsize=SIZE_INCHES)
     vdd = float(config["corners"][WAVEFORM_CORNER]["vdd"])
@@ -531,14 +539,14 @@ def plot_waveform(time, traces, delays, config, netlist, source, path, command):
     axes.set_xlabel("Time (ns)")
     axes.set_ylabel("Voltage (V)")
     axes.set_title(f"Slice waveform at {corner_label(config['corners'], WAVEFORM_CORNER)}, vref {VREF:g} V, "
-                   f"code +0, 400 Mb/s\nslice bench, {netlist}, {source}")
+                   f"code +0, 400 Mb/s\nslice bench, {source}")
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="upper right", ncol=4)
     picture.tight_layout()
     save(pyplot, picture, path, command)
 
 
-def plot_offset(before, before_netlist, after, after_netlist, model, source, config, samples, path, command):
+def plot_offset(before, before_netlist, after, after_source, model, config, samples, path, command):
     pyplot = figure()
     from matplotlib.lines import Line2D
     picture, (left, right) = pyplot.subplots(1, 2, figsize=SIZE_INCHES, width_ratios=(1, 1.2))
@@ -548,7 +556,8 @@ def plot_offset(before, before_netlist, after, after_netlist, model, source, con
     for index, corner in enumerate(CORNERS):
         left.plot(index + spread, np.sort(before[corner]), ".", markersize=1.5, color=COLOURS[corner])
         transistors = after[corner]
-        right.plot(np.full(transistors.size, index - 0.15), transistors, "o", markersize=3, color=COLOURS[corner])
+        shift = -0.15 if model is not None else 0.0
+        right.plot(np.full(transistors.size, index + shift), transistors, "o", markersize=3, color=COLOURS[corner])
         if model is not None:
             right.boxplot(np.abs(model[corner]), positions=[index + 0.15], widths=0.2, whis=(0, 100),
                           medianprops={"color": COLOURS[corner]}, manage_ticks=False)
@@ -566,7 +575,7 @@ def plot_offset(before, before_netlist, after, after_netlist, model, source, con
     right.set_ylabel("|Offset| (mV)")
     right.set_ylim(0, config["offset_mv"] * 1.55)
     counts = "/".join(str(size) for size in sorted({values.size for values in after.values()}))
-    right.set_title(f"After trim, absolute\ncalib bench, {after_netlist}, {source}", fontsize=8)
+    right.set_title(f"After trim, absolute\ncalib bench, {after_source}", fontsize=8)
 
     handles = [Line2D([], [], color="0.3", marker="o", markersize=3, linestyle="none",
                       label=f"calib bench, {counts} samples a corner")]
@@ -642,28 +651,27 @@ def main(argv=None):
     try:
         config = read_config(arguments.config)
         runs = Runs(arguments.signoff)
-        source = runs.source()
         for name in arguments.only or PLOTS:
             report(f"drawing {name} from {', '.join(map(str, runs.folders))}")
             path = output / FILES[name]
             if name == "trim":
-                data, netlist = trim_data(runs)
-                report(f"trim: vref {', '.join(f'{vref:g}' for vref in data)} V, {netlist}")
-                plot_trim(data, netlist, source, config, path, command)
+                data, source = trim_data(runs)
+                report(f"trim: vref {', '.join(f'{vref:g}' for vref in data)} V, {source}")
+                plot_trim(data, source, config, path, command)
             elif name == "delay":
-                data, hot, netlist = delay_data(runs, config["hot_temp"])
-                plot_delay(data, hot, netlist, source, config, path, command)
+                data, hot, source = delay_data(runs, config["hot_temp"])
+                plot_delay(data, hot, source, config, path, command)
             elif name == "waveform":
                 vdd = float(config["corners"][WAVEFORM_CORNER]["vdd"])
-                time, traces, delays, netlist = waveform_data(runs, vdd)
-                plot_waveform(time, traces, delays, config, netlist, source, path, command)
+                time, traces, delays, source = waveform_data(runs, vdd)
+                plot_waveform(time, traces, delays, config, source, path, command)
             else:
                 yield_folder = None if arguments.no_yield else getattr(arguments, "yield")
                 if yield_folder is None:
                     report("offset: model yield left out, as --no-yield asks")
-                before, before_netlist, after, after_netlist, model = offset_data(
+                before, before_netlist, after, after_source, model = offset_data(
                     runs, arguments.mismatch, yield_folder, arguments.mismatch_samples, config["offset_samples"])
-                plot_offset(before, before_netlist, after, after_netlist, model, source, config,
+                plot_offset(before, before_netlist, after, after_source, model, config,
                             arguments.mismatch_samples, path, command)
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)

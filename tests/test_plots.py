@@ -162,17 +162,17 @@ def test_run_folder_names(tmp_path):
 
 def test_printed_figures(tmp_path):
     log = tmp_path / "run.log"
-    log.write_text("delay_sum = 9.9e-01\ndelay_sum_ns = 0.99269\ntrip_m1_mv = -2.25\nidd_ua = 1\nidd_ua = 2\n")
-    assert plots.read_printed(log, ("delay_sum_ns", "trip_m1_mv")) == {"delay_sum_ns": 0.99269, "trip_m1_mv": -2.25}
+    log.write_text("delay_sum = 9.9e-01\ndelay_sum_ns = 0.99269\ntrip_minus1_mv = -2.25\nidd_ua = 1\nidd_ua = 2\n")
+    assert plots.read_printed(log, ("delay_sum_ns", "trip_minus1_mv")) == {"delay_sum_ns": 0.99269, "trip_minus1_mv": -2.25}
     with pytest.raises(plots.PlotError):
-        plots.read_printed(log, ("trip_p1_mv",))
+        plots.read_printed(log, ("trip_plus1_mv",))
     with pytest.raises(plots.PlotError):
         plots.read_printed(log, ("idd_ua",))
-    log.write_text("trip_m1_mv = nan\n")
+    log.write_text("trip_minus1_mv = nan\n")
     with pytest.raises(plots.PlotError):
-        plots.read_printed(log, ("trip_m1_mv",))
+        plots.read_printed(log, ("trip_minus1_mv",))
     with pytest.raises(plots.PlotError):
-        plots.read_printed(tmp_path / "missing.log", ("trip_m1_mv",))
+        plots.read_printed(tmp_path / "missing.log", ("trip_minus1_mv",))
 
 
 def test_core_netlist(tmp_path):
@@ -188,6 +188,17 @@ def test_core_netlist(tmp_path):
         plots.one_netlist([extracted, schematic])
 
 
+def test_run_source(tmp_path):
+    simulated = bench_run(run_folder(tmp_path, name="sim"), "slice", "tt_vref_0.6")
+    signed_off = run_folder(tmp_path, name="signoff")
+    (signed_off / "report.json").write_text("{}")
+    signed_off_run = bench_run(signed_off, "slice", "tt_vref_0.6")
+    assert plots.run_source([simulated]) == "signoff sim run"
+    assert plots.run_source([signed_off_run]) == "sign-off run"
+    assert plots.run_source([simulated, signed_off_run]) == "sign-off and signoff sim runs"
+    assert plots.describe([signed_off_run]) == "extracted core, sign-off run"
+
+
 def test_trim_data(tmp_path):
     folder = run_folder(tmp_path)
     for offset, corner in enumerate(plots.CORNERS):
@@ -199,7 +210,7 @@ def test_trim_data(tmp_path):
     assert list(data) == [0.6, 0.65]
     assert data[0.6]["slow"] == [-19, 2.25, 4.25, 6.5, 8.75, 36.4]
     assert data[0.65]["fast"][0] == -18
-    assert netlist == "extracted core"
+    assert netlist == "extracted core, signoff sim run"
 
     # vref 0.65 V at two corners alone
     (folder / "spec" / "trim" / "fast_vref_0.65" / "run.log").unlink()
@@ -373,7 +384,8 @@ def test_offset_data(tmp_path):
     assert list(after["slow"]) == [0.25, 3.5]
     assert list(after["fast"]) == [0.5, 2.25]
     assert list(model["fast"]) == [0.75, -1.25, 0.5]
-    assert before_netlist == after_netlist == "extracted core"
+    assert before_netlist == "extracted core"
+    assert after_netlist == "extracted core, signoff sim run"
 
     # a short mismatch record, and no yield record
     with pytest.raises(plots.PlotError):
