@@ -11,12 +11,24 @@ OSDI_DIR  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 SHELL       := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 
-.PHONY: all cosim cosim-smoke logic-bench logic-build synth includes function test signoff mismatch calib-sample layout layout-rules layout-plot clean
+.PHONY: all model yield cosim cosim-smoke logic-bench logic-build synth includes function test signoff mismatch calib-sample layout layout-rules layout-plot clean
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-all: cosim logic-build synth
+all: cosim logic-build synth model
+
+# Behavioural model for ngspice's OSDI
+MODEL_BUILD := build/model
+
+model: $(MODEL_BUILD)/umbraslicer.osdi
+
+$(MODEL_BUILD)/umbraslicer.osdi: model/umbraslicer.va
+	@echo "model: compiling model/umbraslicer.va with OpenVAF"
+	@mkdir -p $(MODEL_BUILD)
+	@rm -f $@
+	@openvaf model/umbraslicer.va -o $@ > $(MODEL_BUILD)/openvaf.log 2>&1 || { cat $(MODEL_BUILD)/openvaf.log; exit 1; }
+	@test -f $@ || { cat $(MODEL_BUILD)/openvaf.log; exit 1; }
 
 # Gate netlist of the logic for the sleep bench
 # The typical Liberty only chooses the cells. The bench runs their SPICE.
@@ -103,6 +115,34 @@ calib-sample: cosim
 	@SIGNOFF_DIR=$(SAMPLE_DIR)/sample_$(SAMPLE) \
 		SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $(SAMPLE_DIR)/sample_$(SAMPLE)/run.sp | head -1) \
 		python3 scripts/first_bit.py --t-start-ns 300 --stop-ns 1887.5
+
+# Calibration yield on the model
+# The model bench runs first at each corner, and the yield reads the model's
+# parameters from the values it writes. The wakes run in batches, at most two
+# ngspice processes at a time.
+YIELD_CORNERS ?= tt slow fast
+YIELD_WAKES   ?= 10000
+YIELD_JOBS    ?= 2
+YIELD_DIR     ?= build/yield
+YIELD_DOC     ?= doc/yield.rst
+
+yield: cosim model
+	@mkdir -p $(YIELD_DIR)
+	@for corner in $(YIELD_CORNERS); do \
+		echo "yield: model bench at $$corner"; \
+		signoff sim $(MISMATCH_CONFIG) model --corner $$corner --out $(YIELD_DIR)/model_$$corner -j 1 \
+			> $(YIELD_DIR)/model_$$corner.log 2>&1 || { tail -20 $(YIELD_DIR)/model_$$corner.log; exit 1; }; \
+		grep -q '^model_delay_ns = ' $(YIELD_DIR)/model_$$corner/spec/model/$${corner}_vref_0.6/command.log \
+			|| { tail -20 $(YIELD_DIR)/model_$$corner.log; exit 1; }; \
+		echo "yield: $(YIELD_WAKES) wakes at $$corner"; \
+		rm -rf $(YIELD_DIR)/wakes_$$corner; \
+		python3 scripts/yield_record.py run --corner $$corner --wakes $(YIELD_WAKES) --jobs $(YIELD_JOBS) \
+			--bench $(YIELD_DIR)/model_$$corner --work $(YIELD_DIR)/wakes_$$corner --output $(YIELD_DIR)/$$corner.csv; \
+	done
+	@python3 scripts/yield_record.py document \
+		--command-line "make yield YIELD_CORNERS='$(YIELD_CORNERS)' YIELD_WAKES=$(YIELD_WAKES)" \
+		--output $(YIELD_DOC) $(foreach corner,$(YIELD_CORNERS),$(corner)=$(YIELD_DIR)/$(corner).csv) \
+		$(foreach corner,$(YIELD_CORNERS),--parameters $(corner)=$(YIELD_DIR)/model_$(corner)/spec/values.csv)
 
 # Drawn core, its own rule measurements and its picture
 LAYOUT_DIR ?= build/layout

@@ -91,6 +91,50 @@ def read_nominal(path, row, corner, vref=VREF):
     return found[0]
 
 
+def read_record(path):
+    """Return {corner: {"samples", "mean", "sigma"}} from the first table of a mismatch record.
+
+    Mean and sigma are in mV, as the record prints them.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error.strerror or error}") from error
+
+    # find the table of samples by its header
+    lines = text.splitlines()
+    header = ["Corner", "Samples", "Mean (mV)", "Sigma (mV)"]
+    cells = [[cell.strip() for cell in line.strip().strip("|").split("|")] if line.startswith("|") else None
+             for line in lines]
+    start = next((number for number, row in enumerate(cells) if row and row[:4] == header), None)
+    if start is None:
+        raise RecordError(f"{path}: no table headed {' | '.join(header)}")
+
+    # read its rows up to the end of the table
+    record = {}
+    for number in range(start + 1, len(lines)):
+        line = lines[number]
+        if not line.strip():
+            break
+        if line.startswith("+"):
+            continue
+        row = cells[number]
+        if row is None or len(row) < 4:
+            raise RecordError(f"{path}:{number + 1}: not a row of the table: {line!r}")
+        corner, samples, mean, sigma = row[:4]
+        if not (samples.isdigit() and NUMBER.fullmatch(mean) and NUMBER.fullmatch(sigma)):
+            raise RecordError(f"{path}:{number + 1}: not a number in {line!r}")
+        if corner in record:
+            raise RecordError(f"{path}:{number + 1}: corner {corner} given twice")
+        if not float(sigma) > 0:
+            raise RecordError(f"{path}:{number + 1}: sigma of {corner} must be positive, not {sigma}")
+        record[corner] = {"samples": int(samples), "mean": float(mean), "sigma": float(sigma)}
+    if not record:
+        raise RecordError(f"{path}: the table holds no corner")
+    return record
+
+
 def range_check(result, step, systematic, reach):
     """Compare the trim with 4.5 sigma plus the systematic offset.
 

@@ -194,3 +194,41 @@ def test_record_with_trim(tmp_path):
     result = run("record", "--samples", "3", "--command-line", "make mismatch", "--output", str(tmp_path / "x.rst"),
                  f"slow={tmp_path / 'slow.csv'}", "--trim", f"tt={tmp_path / 'trim_slow.csv'}")
     assert result.returncode != 0 and not (tmp_path / "x.rst").exists()
+
+
+# Reading the record back
+
+def test_read_record_round_trip(tmp_path):
+    # a record written by document() reads back to its rounded figures, corners in any order
+    results = [("slow", {"count": 300, "mean": -0.884, "sigma": 2.418, "worst": -8.75, "worst_sample": 111}),
+               ("tt", {"count": 300, "mean": 5.206, "sigma": 2.4249, "worst": 12.13, "worst_sample": 247})]
+    path = tmp_path / "mismatch.rst"
+    path.write_text(mismatch.document(results, "make mismatch"))
+    record = mismatch.read_record(path)
+    assert record == {"slow": {"samples": 300, "mean": -0.88, "sigma": 2.42},
+                      "tt": {"samples": 300, "mean": 5.21, "sigma": 2.42}}
+
+
+def test_read_record_takes_the_sample_table(tmp_path):
+    # the trim range table that follows is not read as corners
+    results = [("fast", {"count": 300, "mean": 15.15, "sigma": 2.47, "worst": 22.07, "worst_sample": 247})]
+    check = mismatch.range_check({"sigma": 2.47}, 3.045, 15.23, 32.49)
+    path = tmp_path / "mismatch.rst"
+    path.write_text(mismatch.document(results, "make mismatch", [("fast", check)]))
+    assert mismatch.read_record(path) == {"fast": {"samples": 300, "mean": 15.15, "sigma": 2.47}}
+
+
+def test_read_record_fails_on_bad_input(tmp_path):
+    good = mismatch.document([("tt", {"count": 3, "mean": 1.0, "sigma": 2.0, "worst": 3.0, "worst_sample": 1})],
+                             "make mismatch")
+    with pytest.raises(mismatch.RecordError):
+        mismatch.read_record(tmp_path / "missing.rst")
+    cases = {"no_table.rst": good.replace("Sigma (mV)", "Spread (mV)"),
+             "garbled.rst": good.replace("| 2.00       |", "| 2.0x       |"),
+             "zero.rst": good.replace("| 2.00       |", "| 0.00       |"),
+             "twice.rst": good + good[good.index("| tt"):],
+             "empty.rst": good[:good.index("| tt")]}
+    for name, text in cases.items():
+        (tmp_path / name).write_text(text)
+        with pytest.raises(mismatch.RecordError):
+            mismatch.read_record(tmp_path / name)

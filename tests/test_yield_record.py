@@ -1,0 +1,126 @@
+# Calibration yield record
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import yield_record  # noqa: E402
+from yield_record import YieldError  # noqa: E402
+
+VDD = 1.2
+
+
+def table_file(path, rows):
+    lines = [",".join(yield_record.HEADER)] + [",".join(str(field) for field in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# Offsets and codes
+
+def test_draw_offsets_fixed_seed():
+    first = yield_record.draw_offsets(5.21, 2.42, 20000, seed=1)
+    assert np.array_equal(first, yield_record.draw_offsets(5.21, 2.42, 20000, seed=1))
+    assert not np.array_equal(first, yield_record.draw_offsets(5.21, 2.42, 20000, seed=2))
+    assert first.mean() == pytest.approx(5.21, abs=0.05)
+    assert first.std(ddof=1) == pytest.approx(2.42, rel=0.02)
+    for sigma, count in ((0.0, 10), (-2.42, 10), (2.42, 0)):
+        with pytest.raises(YieldError):
+            yield_record.draw_offsets(5.21, sigma, count, seed=1)
+
+
+def test_code_of_known_answer():
+    assert yield_record.code_of([VDD, 0, VDD, 0, VDD], VDD) == (1, 5)
+    assert yield_record.code_of([0, VDD, 0, 0, 0], VDD) == (-1, 8)
+    assert yield_record.code_of([0.01, 0.02, 0, 0, 0], VDD) == (-1, 0)
+    assert yield_record.code_text(-1, 0) == "-0"
+    assert yield_record.code_text(1, 0) == "0"
+    assert yield_record.code_text(-1, 9) == "-9"
+    for levels in ([VDD / 2, 0, 0, 0, 0], [0, 0, 0, 0], [0, 0, 0, 0, float("nan")]):
+        with pytest.raises(YieldError):
+            yield_record.code_of(levels, VDD)
+
+
+def test_offset_after_known_answer():
+    # +5 mV trimmed by code -2 with a 2 mV step and the half unit on: 5 - 2 x 2.5
+    assert yield_record.offset_after(5.0, 2.0, 0.5, -1, 2) == pytest.approx(0.0)
+    assert yield_record.offset_after(-1.0, 1.1, 0.5, 1, 0) == pytest.approx(-0.45)
+    assert yield_record.offset_after(-1.0, 1.1, 0.5, -1, 0) == pytest.approx(-1.55)
+
+
+def test_wake_block_resets_and_names_its_measures():
+    block = yield_record.wake_block("wake_7", 1.5)
+    lines = block.splitlines()
+    assert lines[1] == "reset"
+    assert lines[2] == "altermod umbraslicer_model offset = 1.500000000e-03"
+    assert 'echo "wake_7_ready = $&wake_7_ready_at"' in lines
+    assert "wrdata wake_7.dat v(out) v(ready) v(en)" in lines
+
+
+# Tables and the record
+
+def test_read_table_known_answer(tmp_path):
+    path = table_file(tmp_path / "tt.csv", [(1, 2.0564, "-0", 0.9679, 1.1005), (2, 6.0, -2, 0.6, "failed")])
+    rows = yield_record.read_table(path)
+    assert rows[0] == {"wake": 1, "offset_before_mv": 2.0564, "code": "-0", "offset_after_mv": 0.9679,
+                       "first_bit_us": 1.1005}
+    assert rows[1]["first_bit_us"] is None
+
+
+def test_read_table_fails_on_bad_input(tmp_path):
+    with pytest.raises(YieldError):
+        yield_record.read_table(tmp_path / "missing.csv")
+    cases = {"garbled.csv": [(1, "2.0x", 0, 1.0, 1.1)], "short.csv": [(1, 2.0, 0, 1.0)],
+             "code.csv": [(1, 2.0, 16, 1.0, 1.1)], "numbering.csv": [(2, 2.0, 0, 1.0, 1.1)],
+             "first.csv": [(1, 2.0, 0, 1.0, "slow")], "empty.csv": []}
+    for name, rows in cases.items():
+        with pytest.raises(YieldError):
+            yield_record.read_table(table_file(tmp_path / name, rows))
+    (tmp_path / "header.csv").write_text("wake,code\n1,0\n")
+    with pytest.raises(YieldError):
+        yield_record.read_table(tmp_path / "header.csv")
+
+
+def rows_of(afters, firsts=None):
+    firsts = firsts or [1.1] * len(afters)
+    return [{"wake": k + 1, "offset_before_mv": 0.0, "code": "0", "offset_after_mv": after, "first_bit_us": first}
+            for k, (after, first) in enumerate(zip(afters, firsts))]
+
+
+def test_summarise_known_answer():
+    result = yield_record.summarise(rows_of([1.0, -3.0, 2.5, -1.5], [1.1, 1.2, 1.0, 1.3]))
+    assert result["wakes"] == 4
+    assert result["mean"] == pytest.approx(-0.25)
+    assert result["worst"] == -3.0 and result["worst_wake"] == 2
+    assert result["yield_limit"] == pytest.approx(1.0)
+    assert result["yield_stretch"] == pytest.approx(0.5)
+    assert result["percentiles"][50] == pytest.approx(2.0)
+    assert result["first_median"] == pytest.approx(1.15)
+    assert result["first_worst"] == pytest.approx(1.3)
+    assert result["failures"] == []
+
+
+def test_summarise_worst_and_failures_in_either_order():
+    for afters in ([4.5, -1.0, 0.5], [0.5, -1.0, 4.5], [-4.5, 1.0, 0.5]):
+        result = yield_record.summarise(rows_of(afters))
+        assert abs(result["worst"]) == 4.5
+        assert [row["offset_after_mv"] for row in result["failures"]] == [a for a in afters if abs(a) == 4.5]
+        assert result["yield_limit"] == pytest.approx(2 / 3)
+    slow = yield_record.summarise(rows_of([0.5, 0.5, 0.5], [1.1, 1.6, None]))
+    assert [row["wake"] for row in slow["failures"]] == [2, 3]
+    assert slow["no_first_bit"] == 1 and slow["first_worst"] == pytest.approx(1.6)
+
+
+def test_document_lists_failures():
+    good = yield_record.summarise(rows_of([1.0, -0.5]))
+    bad = yield_record.summarise(rows_of([1.0, -4.5]))
+    text = yield_record.document([("tt", good), ("fast", bad)], "make yield")
+    assert "    make yield\n" in text
+    assert "| fast   | 2 " in text or "| fast" in text
+    failures = text[text.index("Failures"):]
+    assert "-4.500" in failures and "tt" not in failures.split("\n", 3)[3]

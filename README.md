@@ -11,9 +11,11 @@ corners, and slices and trims at the four crossings of the supply and temperatur
 corners leave out. The PMOS half of the stage, the DAC's copies of it, the mux's PMOS devices and the driver's
 PMOS sit in one n-well, nw, which well_bias forward-biases while the receiver is awake and ties to
 vdd in sleep. The core (stage and trim DAC) is drawn in Magic and its extracted netlist, with
-wiring capacitance, stands in every sign-off row that uses it. The behavioural model, the logic's
-place-and-route flow and the 1.8 V input range are not built yet, two aims of the architecture
-are missed, and `signoff/pending` lists each of them.
+wiring capacitance, stands in every sign-off row that uses it. A Verilog-A model of the receiver
+(model/umbraslicer.va, compiled with OpenVAF) takes its offset, trim step, gain and delay from block
+runs at each corner, calibrates with the logic through d_cosim, and carries `make yield`, the
+calibration-yield record in doc/yield.rst. The logic's place-and-route flow and the 1.8 V input range
+are not built yet, two aims of the architecture are missed, and `signoff/pending` lists each of them.
 
 ## Block diagram
 
@@ -96,9 +98,8 @@ fast (ff, 85 C, 1.32 V); offsets after trim are over the 8-sample mismatch set a
 | Output driver alone into 50 fF, tpLH + tpHL (ps), reported against a 300 ps share | | 213 | 302 | 158 |
 
 The logic bench (Verilator, around a model of the slicer) gives 0 failures and the Icarus reset test
-0 unknown outputs. Not measured yet, and on `signoff/pending`: the model's delay against the
-transistors' (model_delay), and the logic's routing violations and its slack at the slow and fast
-corners (flow_violations, flow_slack_slow, flow_slack_fast).
+0 unknown outputs. Not measured yet, and on `signoff/pending`: the logic's routing violations and its
+slack at the slow and fast corners (flow_violations, flow_slack_slow, flow_slack_fast).
 
 Two aims of the architecture are missed, after the recorded attempts in the design notes, and stay on
 `signoff/pending`: tpLH + tpHL at slow is 0.893 ns on the schematic against an aim of 0.85 ns (the
@@ -127,7 +128,7 @@ sign-off.
 ## Running it
 
 You need the `signoff` command, the project's sign-off tool, installed on the machine; ngspice 45
-with its XSPICE code models; Verilator; Icarus Verilog; Yosys with read_slang; Magic and a Python
+with its XSPICE code models; OpenVAF; Verilator; Icarus Verilog; Yosys with read_slang; Magic and a Python
 with the klayout module (`PYTHON_EXE`) for the layout; Python 3 with numpy and pytest; and the IHP
 SG13G2 PDK under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`, and `SIGNOFF FAIL` that
@@ -146,11 +147,16 @@ Record the mismatch set, and calibrate one sample of it again:
     make mismatch
     make calib-sample CORNER=slow SAMPLE=111
 
+Run the model bench at each corner and then the calibration-yield record on the model, 10,000 wakes
+a corner on two ngspice processes:
+
+    make yield
+
 Run the tests and the whole sign-off of every configuration in `signoff/`:
 
     make test
 
-`make test` builds the d_cosim library, the logic benches and the logic's gate netlist (Yosys onto
+`make test` builds the model, the d_cosim library, the logic benches and the logic's gate netlist (Yosys onto
 sg13g2_stdcell, written as SPICE by `scripts/gate_netlist.py` for the sleep bench), draws the core,
 runs pytest, runs `signoff run` on each configuration and prints `signoff/pending`. CI runs the same
 through `.ci/run`; the run above took 27 minutes on 8 cores, two more than the 25 minutes aimed at.
@@ -163,6 +169,7 @@ through `.ci/run`; the run above took 27 minutes on 8 cores, two more than the 2
 | layout/ | The Magic script that draws slicer_core, the rule measurements that the kit's DRC deck leaves out, and the picture's generator |
 | rtl/ | The calibration logic and its d_cosim wrapper |
 | benches/ | ngspice decks for the sign-off rows, the logic include and the generated PRBS7 sources |
+| model/ | The Verilog-A model and the decks of the model bench and of the yield record |
 | scripts/ | The PRBS7 generator, the gate netlist writer and the measurements that benches run after ngspice (bits, first bit, settling, loop gain, mismatch record) |
 | tests/ | pytest tests, the Verilator logic bench, the Icarus reset test, planted faults and test cases |
 | signoff/ | The configurations, the locked limits and the pending list |
