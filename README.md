@@ -13,8 +13,10 @@ PMOS sit in one n-well, nw, which well_bias forward-biases while the receiver is
 vdd in sleep. The core (stage and trim DAC) is drawn in Magic and its extracted netlist, with
 wiring capacitance, stands in every sign-off row that uses it. The logic is placed and routed by
 the kit's stock OpenROAD flow, and the sleep bench runs the flow's final netlist on the kit's cell
-SPICE. The behavioural model and the 1.8 V input range are not built yet, two aims of the
-architecture are missed, and `signoff/pending` lists each of them.
+SPICE. A Verilog-A model of the receiver (model/umbraslicer.va, compiled with OpenVAF) takes its
+offset, trim step, gain and delay from block runs at each corner, calibrates with the logic through
+d_cosim, and carries `make yield`, the calibration-yield record in doc/yield.rst. The 1.8 V input
+range is not built yet, two aims of the architecture are missed, and `signoff/pending` lists each of them.
 
 ## Block diagram
 
@@ -97,10 +99,7 @@ fast (ff, 85 C, 1.32 V); offsets after trim are over the 8-sample mismatch set a
 | Output driver alone into 50 fF, tpLH + tpHL (ps), reported against a 300 ps share | | 213 | 302 | 158 |
 
 The logic bench (Verilator, around a model of the slicer) gives 0 failures and the Icarus reset test
-0 unknown outputs. Not measured yet, and on `signoff/pending`: the model's delay against the
-transistors' (model_delay). The flow rows (flow_violations, flow_slack_slow, flow_slack_fast) and
-the logic's leakage by group were built after this run, so the table holds neither, and its logic
-leakage is that of the Yosys-mapped cells that came before the flow's netlist.
+0 unknown outputs.
 
 Two aims of the architecture are missed, after the recorded attempts in the design notes, and stay on
 `signoff/pending`: tpLH + tpHL at slow is 0.893 ns on the schematic against an aim of 0.85 ns (the
@@ -129,9 +128,9 @@ sign-off.
 ## Running it
 
 You need the `signoff` command, the project's sign-off tool, installed on the machine; ngspice 45
-with its XSPICE code models; Verilator; Icarus Verilog; Yosys with read_slang; OpenROAD-flow-scripts
-under `FLOW_HOME`, with OpenROAD and OpenSTA; Magic and a Python with the klayout module
-(`PYTHON_EXE`) for the layout; Python 3 with numpy, matplotlib and pytest; and the IHP
+with its XSPICE code models; OpenVAF; Verilator; Icarus Verilog; Yosys with read_slang;
+OpenROAD-flow-scripts under `FLOW_HOME`, with OpenROAD and OpenSTA; Magic and a Python with the
+klayout module (`PYTHON_EXE`) for the layout; Python 3 with numpy, matplotlib and pytest; and the IHP
 SG13G2 PDK under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`, and `SIGNOFF FAIL` that
 one does not.
@@ -149,6 +148,11 @@ Record the mismatch set, and calibrate one sample of it again:
     make mismatch
     make calib-sample CORNER=slow SAMPLE=111
 
+Run the model bench at each corner and then the calibration-yield record on the model, 10,000 wakes
+a corner on two ngspice processes:
+
+    make yield
+
 Draw the datasheet's plots into doc/plots/ from the sign-off run in build/signoff/umbraslicer, the
 mismatch record and the model's yield record in build/yield:
 
@@ -163,7 +167,7 @@ Run the tests and the whole sign-off of every configuration in `signoff/`:
 
     make test
 
-`make test` builds the d_cosim library and the logic benches, runs the stock OpenROAD flow on the
+`make test` builds the model, the d_cosim library and the logic benches, runs the stock OpenROAD flow on the
 logic (`flow/run.sh`, about a minute on two cores) and writes its final netlist as SPICE with
 `scripts/gate_netlist.py` for the sleep bench, draws the core,
 runs pytest, runs `signoff run` on each configuration and prints `signoff/pending`. CI runs the same
@@ -178,6 +182,7 @@ through `.ci/run`; the run above took 27 minutes on 8 cores, two more than the 2
 | rtl/ | The calibration logic and its d_cosim wrapper |
 | flow/ | The logic's configuration, constraints and run script for the stock OpenROAD flow, and the OpenSTA script that times its result at each corner |
 | benches/ | ngspice decks for the sign-off rows, the logic include and the generated PRBS7 sources |
+| model/ | The Verilog-A model and the decks of the model bench and of the yield record |
 | scripts/ | The PRBS7 generator, the gate netlist writer, the flow's figures, the measurements that benches run after ngspice (bits, first bit, settling, loop gain, mismatch record), and the datasheet's plots and table |
 | tests/ | pytest tests, the Verilator logic bench, the Icarus reset test, planted faults and test cases |
 | signoff/ | The configurations, the locked limits and the pending list |
