@@ -474,3 +474,14 @@ Hold repair stops at its margin
 Hold repair at the fast corner stops once the slack reaches HOLD_SLACK_MARGIN, so the worst hold
 slack there ends at 0.20 ns, the margin itself, with 16 delay cells inserted. Setup slack is 18.2 ns
 at slow and 19.2 ns at fast.
+
+Longer time step in the calib deck not taken
+--------------------------------------------
+
+To shorten CI, the calib deck's transient was run with a 100 ps step in place of 50 ps, at tt alone
+and at slow with its eight mismatch samples (``signoff sim signoff/umbraslicer.toml calib --corner
+slow`` on a scratch copy). The run took about 20% less time, and the offsets, the first bit and the
+data gate's drive moved by under 0.03 mV, 0.1 ns and 0.1 mV. The charge drawn from the pad at slow
+went from 0.145 to 0.275 fC, so that figure, which integrates the pad current between enable and
+ready, depends on the time step and is an estimate at 50 ps as well. The 50 ps step stays, and the
+charge is reported only.
