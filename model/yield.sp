@@ -19,11 +19,8 @@ rvref vrefsrc vref 50
 rpad padsrc pad 50
 
 * reset, then a calibrating wake 1 ns after a clock edge, 20 MHz clock
-* The logic keeps its state from one transient to the next and only sees
-* changes of its inputs, so every wake starts with rst_n and en high and
-* takes both low.
-vrst rstsrc 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 2n 0 2.1n {vdd})
-ven en 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 351n 0 351.1n {vdd})
+vrst rstsrc 0 pwl(0 0 2n 0 2.1n {vdd})
+ven en 0 pwl(0 0 351n 0 351.1n {vdd})
 vreq reqsrc 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 0 0.1n 0.1n 24.9n 50n)
 xlogic clk rstsrc en reqsrc out trim4 trim3 trim2 trim1 trim0 cal ready vdd 0 umbraslicer_logic_direct
@@ -33,6 +30,6 @@ xlogic clk rstsrc en reqsrc out trim4 trim3 trim2 trim1 trim0 cal ready vdd 0 um
 set numdgt=12
 save v(out) v(ready) v(en) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 let half = level/2
-@WAKES@
+@WAKE@
 .endc
 .end

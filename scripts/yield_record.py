@@ -80,20 +80,32 @@ def offset_after(offset, step, half, sign, magnitude):
     return offset + step * sign * (magnitude + half)
 
 
-def wake_block(name, offset_mv):
+def wake_block(name):
     """Return the .control lines of one wake, whose measures and record carry its name."""
     return "\n".join([
-        f"* {name}",
-        "reset",
-        f"altermod umbraslicer_model offset = {offset_mv * 1e-3:.9e}",
         f"tran {STEP_NS:g}n {STOP_NS:g}n",
         f"meas tran {name}_ready_at when v(ready)=$&half rise=1",
         f"let {name}_done = {name}_ready_at + 10e-9",
         *[f"meas tran {name}_level{bit} find v(trim{bit}) at=$&{name}_done" for bit in (4, 3, 2, 1, 0)],
         f'echo "{name}_ready = $&{name}_ready_at"',
         *[f'echo "{name}_trim{bit} = $&{name}_level{bit}"' for bit in (4, 3, 2, 1, 0)],
-        f"wrdata {name}.dat v(out) v(ready) v(en)",
-        "destroy all", ""])
+        f"wrdata {name}.dat v(out) v(ready) v(en)"])
+
+
+def search(offset, step):
+    """Return (sign, magnitude) of the logic's search worked through on the model's equation.
+
+    The sign is decided at code 0 and each magnitude bit from 8 down to 1
+    is kept while the trip point stays on the sign's side of vref, all with
+    the half unit off, as while cal is high.
+    """
+    above = offset < 0
+    sign = 1 if above else -1
+    magnitude = 0
+    for bit in (8, 4, 2, 1):
+        if (offset + step * sign * (magnitude | bit) < 0) == above:
+            magnitude |= bit
+    return sign, magnitude
 
 
 def first_bit_us(path, vdd):
@@ -108,48 +120,40 @@ def first_bit_us(path, vdd):
 
 
 def run_batch(folder, header, parameters, vdd, wakes, root):
-    """Run the wakes [(index, offset_mv)] in one ngspice process and return one row each.
+    """Run the wakes [(index, offset_mv)] one after another and return one row each.
 
-    The batch starts and ends with the same guard wake, which must give the
-    same code and ready time, so that no state leaks from one wake to the next.
+    Every wake is an ngspice process of its own. After a reset in one
+    process, the logic's Verilator model gave codes that changed from one
+    run to the next in about one wake in 200.
     """
     folder.mkdir(parents=True, exist_ok=True)
     folder = folder.resolve()
-    order = [("guard_start", wakes[0][1])] + [(f"wake_{index}", offset) for index, offset in wakes]
-    order.append(("guard_end", wakes[0][1]))
     init = ["set num_threads=1", "set ng_nomodcheck", f"osdi {root / model_bench.OSDI}"]
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
 
     # take the corner's options, temperature and parameters from the bench's header
-    # The deck holds no kit device, and every reset parses it again, so the kit's libraries are left out.
+    # The deck holds no kit device, so the kit's libraries are left out.
     lines = [line for line in Path(header).read_text().splitlines() if line.startswith((".option", ".temp", ".param"))]
     if not any(line.startswith(".param vdd=") for line in lines):
         raise YieldError(f"{header} sets no vdd")
     (folder / "corner.spice").write_text("* corner of the model bench\n" + "\n".join(lines) + "\n")
     (folder / "logic.inc").write_text(LOGIC.read_text().replace("$ROOT", str(root)))
     (folder / "data.inc").write_text(prbs.render(t_start_ns=DATA_START_NS, stop_ns=DATA_STOP_NS))
-    card = model_bench.model_card({"offset": 0.0, **parameters})
-    blocks = "\n".join(wake_block(name, offset) for name, offset in order)
-    text = model_bench.fill(TEMPLATE, {"HEADER": folder / "corner.spice", "LOGIC": folder / "logic.inc", "DATA": folder / "data.inc",
-                                       "PARAMETERS": card, "WAKES": blocks})
-    log = model_bench.ngspice(folder, "yield", text)
 
-    # read each wake, then drop its record
-    results = {}
-    for name, offset in order:
+    # run each wake, read it, then drop its record
+    rows = []
+    for index, offset in wakes:
+        name = f"wake_{index}"
+        card = model_bench.model_card({"offset": offset * 1e-3, **parameters})
+        text = model_bench.fill(TEMPLATE, {"HEADER": folder / "corner.spice", "LOGIC": folder / "logic.inc",
+                                           "DATA": folder / "data.inc", "PARAMETERS": card, "WAKE": wake_block(name)})
+        log = model_bench.ngspice(folder, "wake", text)
         names = [f"{name}_ready"] + [f"{name}_trim{bit}" for bit in (4, 3, 2, 1, 0)]
         figures = model_bench.read_figures(log, names)
         sign, magnitude = code_of([figures[f"{name}_trim{bit}"] for bit in (4, 3, 2, 1, 0)], vdd)
         record = folder / f"{name}.dat"
-        results[name] = (sign, magnitude, figures[f"{name}_ready"], first_bit_us(record, vdd))
+        first = first_bit_us(record, vdd)
         record.unlink()
-    start, end = results["guard_start"], results["guard_end"]
-    if start[:2] != end[:2] or abs(start[2] - end[2]) > 1e-12 or start[3] != end[3]:
-        raise YieldError(f"{folder}: the guard wakes differ, {start} and {end}, so state leaks between wakes")
-
-    rows = []
-    for index, offset in wakes:
-        sign, magnitude, _, first = results[f"wake_{index}"]
         after = offset_after(offset, parameters["step"] * 1e3, parameters["half"], sign, magnitude)
         rows.append((index, offset, code_text(sign, magnitude), after, first))
     return rows
@@ -187,10 +191,15 @@ def run(args):
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = [pool.submit(run_batch, work / f"batch_{number:04d}", header.resolve(), parameters, vdd, batch, root)
                    for number, batch in enumerate(batches)]
-        for number, future in enumerate(futures):
-            rows += future.result()
-            report(f"{args.corner}: batch {number + 1} of {len(batches)} done, {len(rows)} wakes,"
-                   f" {time.monotonic() - started:.0f} s")
+        try:
+            for number, future in enumerate(futures):
+                rows += future.result()
+                report(f"{args.corner}: batch {number + 1} of {len(batches)} done, {len(rows)} wakes,"
+                       f" {time.monotonic() - started:.0f} s")
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
 
     # write the table
     output = Path(args.output)
@@ -252,6 +261,29 @@ def summarise(rows):
             "no_first_bit": sum(row["first_bit_us"] is None for row in rows), "failures": failures}
 
 
+def nearest_trial(offset, step):
+    """Return the smallest distance (mV) of a trial's trip point from vref in the search."""
+    above = offset < 0
+    sign = 1 if above else -1
+    magnitude, nearest = 0, abs(offset)
+    for bit in (8, 4, 2, 1):
+        trip = offset + step * sign * (magnitude | bit)
+        nearest = min(nearest, abs(trip))
+        if (trip < 0) == above:
+            magnitude |= bit
+    return nearest
+
+
+def disagreements(rows, step):
+    """Return the rows whose code differs from the search worked through on the model's equation."""
+    found = []
+    for row in rows:
+        sign, magnitude = search(row["offset_before_mv"], step)
+        if row["code"] != code_text(sign, magnitude):
+            found.append(row)
+    return found
+
+
 def table(headings, rows):
     widths = [max(len(str(cell)) for cell in column) + 2 for column in zip(headings, *rows)]
     rule = "+" + "+".join("-" * width for width in widths) + "+"
@@ -307,6 +339,24 @@ def document(results, command, parameters=()):
                      result["no_first_bit"]])
     lines += table(["Corner", "Within 4 mV (%)", "Within 2 mV (%)", "First bit, median (us)",
                     "First bit, worst (us)", "No correct run"], rows)
+    checked = [(corner, result) for corner, result in results if "disagreements" in result]
+    if checked:
+        lines += ["", "Check against the search", "------------------------", "",
+                  "Each wake's code is compared with the logic's search worked through on the model's equation",
+                  "with the same offset and step. A code that differs points at the simulation, or at a decision",
+                  "taken with the trip point within microvolts of vref.", ""]
+        lines += table(["Corner", "Wakes", "Codes that differ"],
+                       [[corner, result["wakes"], len(result["disagreements"])] for corner, result in checked])
+        differing = [(corner, row) for corner, result in checked for row in result["disagreements"]]
+        if differing:
+            lines.append("")
+            steps = {corner: values["step"] * 1e3 for corner, values in parameters}
+            lines += table(["Corner", "Wake", "Before (mV)", "Code", "Search's code", "After (mV)", "Nearest trial (uV)"],
+                           [[corner, row["wake"], f"{row['offset_before_mv']:+.4f}", row["code"],
+                             code_text(*search(row["offset_before_mv"], steps[corner])),
+                             f"{row['offset_after_mv']:+.3f}",
+                             f"{1e3 * nearest_trial(row['offset_before_mv'], steps[corner]):.1f}"]
+                            for corner, row in differing])
     lines += ["", "Failures", "--------", ""]
     failed = [(corner, row) for corner, result in results for row in result["failures"]]
     if not failed:
@@ -350,19 +400,25 @@ def main(argv=None):
             if not 1 <= args.jobs <= 2 or args.batch < 1 or args.wakes < 1:
                 raise YieldError("jobs must be 1 or 2, batch and wakes at least 1")
             return run(args)
-        results = []
-        for item in args.tables:
-            corner, separator, path = item.partition("=")
-            if not separator or not corner or not path:
-                raise YieldError(f"expected CORNER=CSV, not {item!r}")
-            report(f"reading {path}")
-            results.append((corner, summarise(read_table(path))))
         parameters = []
         for item in args.parameters:
             corner, separator, path = item.partition("=")
             if not separator or not corner or not path:
                 raise YieldError(f"expected CORNER=VALUES_CSV, not {item!r}")
             parameters.append((corner, model_parameters(path, corner)))
+        steps = {corner: values["step"] * 1e3 for corner, values in parameters}
+        results = []
+        for item in args.tables:
+            corner, separator, path = item.partition("=")
+            if not separator or not corner or not path:
+                raise YieldError(f"expected CORNER=CSV, not {item!r}")
+            report(f"reading {path}")
+            rows = read_table(path)
+            result = summarise(rows)
+            if corner in steps:
+                result["disagreements"] = disagreements(rows, steps[corner])
+                report(f"{corner}: {len(result['disagreements'])} codes differ from the search on the model's equation")
+            results.append((corner, result))
         Path(args.output).write_text(document(results, args.command_line, parameters))
         report(f"wrote {args.output}")
     except (YieldError, model_bench.BenchError, mismatch.RecordError, bits.RecordError, OSError, ValueError,

@@ -53,13 +53,37 @@ def test_offset_after_known_answer():
     assert yield_record.offset_after(-1.0, 1.1, 0.5, -1, 0) == pytest.approx(-1.55)
 
 
-def test_wake_block_resets_and_names_its_measures():
-    block = yield_record.wake_block("wake_7", 1.5)
-    lines = block.splitlines()
-    assert lines[1] == "reset"
-    assert lines[2] == "altermod umbraslicer_model offset = 1.500000000e-03"
+def test_wake_block_names_its_measures():
+    lines = yield_record.wake_block("wake_7").splitlines()
+    assert lines[0] == f"tran 2n {yield_record.STOP_NS:g}n"
     assert 'echo "wake_7_ready = $&wake_7_ready_at"' in lines
     assert "wrdata wake_7.dat v(out) v(ready) v(en)" in lines
+
+
+def test_search_known_answer():
+    # +5 mV with a 2 mV step: sign 0, then 8 and 4 dropped, 2 kept (trip at +1 mV), 1 dropped (-1 mV)
+    assert yield_record.search(5.0, 2.0) == (-1, 2)
+    assert yield_record.search(-5.0, 2.0) == (1, 2)
+    assert yield_record.search(0.5, 2.0) == (-1, 0)
+    assert yield_record.search(-0.5, 2.0) == (1, 0)
+    assert yield_record.search(7.3, 1.0) == (-1, 7)
+    assert yield_record.search(40.0, 2.0) == (-1, 15)
+    assert yield_record.search(-40.0, 2.0) == (1, 15)
+
+
+def test_nearest_trial_known_answer():
+    # +5 mV, 2 mV step: trials at 5, 5-16, 5-8, 5-4 = +1 (kept), 5-6 = -1
+    assert yield_record.nearest_trial(5.0, 2.0) == pytest.approx(1.0)
+    assert yield_record.nearest_trial(-4.53, 1.1325) == pytest.approx(0.0, abs=1e-9)
+    assert yield_record.nearest_trial(0.3, 2.0) == pytest.approx(0.3)
+
+
+def test_disagreements_with_the_search():
+    rows = [{"wake": 1, "offset_before_mv": 5.0, "code": "-2", "offset_after_mv": 0.0, "first_bit_us": 1.1},
+            {"wake": 2, "offset_before_mv": 0.5, "code": "15", "offset_after_mv": 31.5, "first_bit_us": 1.1},
+            {"wake": 3, "offset_before_mv": -0.5, "code": "0", "offset_after_mv": 0.5, "first_bit_us": 1.1},
+            {"wake": 4, "offset_before_mv": 0.5, "code": "0", "offset_after_mv": 1.5, "first_bit_us": 1.1}]
+    assert [row["wake"] for row in yield_record.disagreements(rows, 2.0)] == [2, 4]
 
 
 # Tables and the record

@@ -11,11 +11,11 @@ corners, and slices and trims at the four crossings of the supply and temperatur
 corners leave out. The PMOS half of the stage, the DAC's copies of it, the mux's PMOS devices and the driver's
 PMOS sit in one n-well, nw, which well_bias forward-biases while the receiver is awake and ties to
 vdd in sleep. The core (stage and trim DAC) is drawn in Magic and its extracted netlist, with
-wiring capacitance, stands in every sign-off row that uses it. A Verilog-A model of the receiver
-(model/umbraslicer.va, compiled with OpenVAF) takes its offset, trim step, gain and delay from block
-runs at each corner, calibrates with the logic through d_cosim, and carries `make yield`, the
-calibration-yield record in doc/yield.rst. The logic's place-and-route flow and the 1.8 V input range
-are not built yet, two aims of the architecture are missed, and `signoff/pending` lists each of them.
+wiring capacitance, stands in every sign-off row that uses it. A Verilog-A model of the receiver,
+compiled with OpenVAF, takes its offset, trim step, gain and delay from block runs at each corner,
+calibrates with the logic through d_cosim, and carries `make yield`, the calibration-yield record.
+The logic's place-and-route flow and the 1.8 V input range are not built yet, two aims of the
+architecture are missed, and `signoff/pending` lists each of them.
 
 ## Block diagram
 
@@ -148,7 +148,7 @@ Record the mismatch set, and calibrate one sample of it again:
     make calib-sample CORNER=slow SAMPLE=111
 
 Run the model bench at each corner and then the calibration-yield record on the model, 10,000 wakes
-a corner on two ngspice processes:
+a corner on two ngspice processes (about 27 minutes):
 
     make yield
 
@@ -173,4 +173,4 @@ through `.ci/run`; the run above took 27 minutes on 8 cores, two more than the 2
 | scripts/ | The PRBS7 generator, the gate netlist writer and the measurements that benches run after ngspice (bits, first bit, settling, loop gain, mismatch record) |
 | tests/ | pytest tests, the Verilator logic bench, the Icarus reset test, planted faults and test cases |
 | signoff/ | The configurations, the locked limits and the pending list |
-| doc/ | Design review, design notes, the mismatch record and the layout picture |
+| doc/ | Design review, design notes, the model, the mismatch and yield records and the layout picture |
