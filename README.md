@@ -149,7 +149,7 @@ Record the mismatch set, and calibrate one sample of it again:
     make calib-sample CORNER=slow SAMPLE=111
 
 Run the model bench at each corner and then the calibration-yield record on the model, 10,000 wakes
-a corner on two ngspice processes:
+a corner on two ngspice processes (about 27 minutes):
 
     make yield
 
@@ -186,4 +186,4 @@ through `.ci/run`; the run above took 27 minutes on 8 cores, two more than the 2
 | scripts/ | The PRBS7 generator, the gate netlist writer, the flow's figures, the measurements that benches run after ngspice (bits, first bit, settling, loop gain, mismatch record), and the datasheet's plots and table |
 | tests/ | pytest tests, the Verilator logic bench, the Icarus reset test, planted faults and test cases |
 | signoff/ | The configurations, the locked limits and the pending list |
-| doc/ | Design review, design notes, the mismatch record, the layout picture and the datasheet's plots |
+| doc/ | The datasheet, the design review, the design notes, the model's guide, the mismatch and yield records, the layout picture and the datasheet's plots |
