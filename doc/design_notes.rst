@@ -485,3 +485,47 @@ data gate's drive moved by under 0.03 mV, 0.1 ns and 0.1 mV. The charge drawn fr
 went from 0.145 to 0.275 fC, so that figure, which integrates the pad current between enable and
 ready, depends on the time step and is an estimate at 50 ps as well. The 50 ps step stays, and the
 charge is reported only.
+
+Model's operating point at zero supply
+--------------------------------------
+
+The first Newton step of the model's operating point sees V(vdd) at zero, which made the width of
+the output's tanh zero and the operating point NaN. The supply inside the model now has a smooth
+floor of 1 mV. OpenVAF also reserves input and edge as identifiers, so the model names its
+functions' arguments otherwise.
+
+A lag could not follow the delay's swing
+----------------------------------------
+
+A first-order lag into a tanh crosses mid-swing a fixed time after a step, whatever the swing, but
+the transistors' tpLH + tpHL falls 1.5 to 1.9 times from +-75 to +-300 mV. The model's stage is now
+a transconductance integrating into its capacitance with soft rails at +-vdd/2, fitted to the sums
+at +-75 and +-300 mV, and it predicts the sum at +-150 mV within 3.5% at every corner (model bench).
+
+Logic state carried between transients
+--------------------------------------
+
+The first yield record ran many wakes in one ngspice process, one transient each. A second tran
+does not run the d_cosim logic again, and after a reset it runs, but in about 0.5% of wakes the
+code differed between two identical runs, and 12 wakes of the first 10,000 at tt ended far outside
+4 mV. That record was discarded. Each wake now runs in its own ngspice process, and the record
+checks every code against the search worked through on the model's equation. Two d_cosim
+instances in one circuit crash ngspice, even from copies of the library, so wakes cannot share a
+deck either.
+
+Measures in the model decks
+---------------------------
+
+A failed meas keeps its old value, and a five-wake loop printed the first wake's ready time five
+times, so every measure has its own name and the logs are searched for failed measures. meas
+results carry seven significant digits, 1 ps at 1.2 us, so the model's delay after calibration is
+measured with trig and targ. The tran step sets ngspice's largest time step: 5 ps over 1.3 us
+took 84 s, and 0.1 ns gives the same delay in 10 s.
+
+Transistor trim is not linear
+-----------------------------
+
+On transistors the first steps of sign 0 are 13 to 23% smaller than those of sign 1, and the steps
+shrink towards full scale, so the shorter reach is 25.5, 14.0 and 32.5 mV at tt, slow and fast
+against 33.4, 17.6 and 46.1 mV for 15.5 model steps. The model's trim is linear, so the trim-range
+row on the model bench takes the reach from the transistors' trip points at codes +15 and -15.
