@@ -27,13 +27,26 @@ def report(text):
     print(f"mismatch: {text}", file=sys.stderr)
 
 
+def read_file(path):
+    """Return the text of a file, or raise RecordError."""
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error.strerror or error}") from error
+
+
+def corner_item(item, what="VALUES_CSV"):
+    """Return (corner, path) from an argument CORNER=PATH."""
+    name, separator, path = item.partition("=")
+    if not separator or not name or not path:
+        raise RecordError(f"expected CORNER={what}, not {item!r}")
+    return name, path
+
+
 def read_values(path, row=ROW):
     """Return {sample: value} for one row of a spec/values.csv that signoff wrote."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise RecordError(f"cannot read {path}: {error.strerror or error}") from error
+    text = read_file(path)
 
     # check the header
     lines = text.splitlines()
@@ -69,10 +82,7 @@ def read_values(path, row=ROW):
 def read_nominal(path, row, corner, vref=VREF):
     """Return the one value of a row at a corner and vref in a spec/values.csv, with no sample."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise RecordError(f"cannot read {path}: {error.strerror or error}") from error
+    text = read_file(path)
     reader = csv.DictReader(text.splitlines())
     needed = {"row", "where", "value"}
     if reader.fieldnames is None or not needed <= set(reader.fieldnames):
@@ -97,10 +107,7 @@ def read_record(path):
     Mean and sigma are in mV, as the record prints them.
     """
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise RecordError(f"cannot read {path}: {error.strerror or error}") from error
+    text = read_file(path)
 
     # find the table of samples by its header
     lines = text.splitlines()
@@ -251,9 +258,7 @@ def main(argv=None):
         # summarise each corner
         results = []
         for item in args.values:
-            name, separator, path = item.partition("=")
-            if not separator or not name or not path:
-                raise RecordError(f"expected CORNER=VALUES_CSV, not {item!r}")
+            name, path = corner_item(item)
             report(f"reading {path}")
             corner, values = read_values(path, args.row)
             if corner != name:
@@ -266,9 +271,7 @@ def main(argv=None):
         checks = []
         recorded = dict(results)
         for item in args.trim:
-            name, separator, path = item.partition("=")
-            if not separator or not name or not path:
-                raise RecordError(f"expected CORNER=VALUES_CSV, not {item!r}")
+            name, path = corner_item(item)
             if name not in recorded:
                 raise RecordError(f"trim values for {name}, which has no mismatch record")
             report(f"reading {path}")

@@ -402,16 +402,12 @@ def main(argv=None):
             return run(args)
         parameters = []
         for item in args.parameters:
-            corner, separator, path = item.partition("=")
-            if not separator or not corner or not path:
-                raise YieldError(f"expected CORNER=VALUES_CSV, not {item!r}")
+            corner, path = mismatch.corner_item(item)
             parameters.append((corner, model_parameters(path, corner)))
         steps = {corner: values["step"] * 1e3 for corner, values in parameters}
         results = []
         for item in args.tables:
-            corner, separator, path = item.partition("=")
-            if not separator or not corner or not path:
-                raise YieldError(f"expected CORNER=CSV, not {item!r}")
+            corner, path = mismatch.corner_item(item, "CSV")
             report(f"reading {path}")
             rows = read_table(path)
             result = summarise(rows)

@@ -80,23 +80,17 @@ def test_sources():
     assert rows[("model_error", "tt")][7] == "model against the extracted core"
 
 
-def test_missing_corner_fails(tmp_path):
+@pytest.mark.parametrize("dropped, message", [
+    ("margin_deg,slow", "margin_deg has no value at corner slow"),
+    ("bias,", "row bias has no value"),
+])
+def test_missing_values_fail(tmp_path, dropped, message):
     root = tmp_path / "case"
     shutil.copytree(CASE, root)
     values = root / "run" / "spec" / "values.csv"
     values.write_text("\n".join(line for line in values.read_text().splitlines()
-                                if not line.startswith("margin_deg,slow")) + "\n")
-    with pytest.raises(datasheet.DatasheetError, match="margin_deg has no value at corner slow"):
-        case_lines(root)
-
-
-def test_missing_row_fails(tmp_path):
-    root = tmp_path / "case"
-    shutil.copytree(CASE, root)
-    values = root / "run" / "spec" / "values.csv"
-    values.write_text("\n".join(line for line in values.read_text().splitlines()
-                                if not line.startswith("bias,")) + "\n")
-    with pytest.raises(datasheet.DatasheetError, match="row bias has no value"):
+                                if not line.startswith(dropped)) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match=message):
         case_lines(root)
 
 
