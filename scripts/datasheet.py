@@ -135,6 +135,11 @@ def bench_source(config, bench_name, root=ROOT):
     raise DatasheetError(f"bench {bench_name} is not in the configuration")
 
 
+def no_corners(config, bench_name):
+    """Return whether a bench runs once, whatever the corner."""
+    return any(bench["name"] == bench_name and "no_corners" in bench for bench in config.get("bench", []))
+
+
 def number(value):
     """Return a value with four significant digits, as the table prints it."""
     return f"{value:.4g}"
@@ -179,7 +184,8 @@ def table_lines(config, values, run, root=ROOT):
             else:
                 shown = number(value)
                 margin_text = number(margin)
-            lines.append([name, spec.get("about", ""), corner, limit, shown, margin_text, unit, source, run])
+            shown_corner = "one run" if no_corners(config, spec["figure"].split(".")[0]) else corner
+            lines.append([name, spec.get("about", ""), shown_corner, limit, shown, margin_text, unit, source, run])
     return lines
 
 

@@ -28,7 +28,7 @@ def by_row(lines):
 def test_include_comes_first():
     config = datasheet.load_config(CASE / "signoff" / "case.toml", CASE)
     names = [spec["name"] for spec in config["spec"]]
-    assert names == ["delay", "margin_deg", "offset", "bias", "model_error"]
+    assert names == ["delay", "margin_deg", "offset", "bias", "model_error", "failures"]
     assert [corner["name"] for corner in config["corner"]] == ["tt", "slow"]
 
 
@@ -71,6 +71,7 @@ def test_table_of_the_case():
     assert rows[("bias", "slow")][3:6] == ["0.5 to 0.7", "0.68", "0.02"]
     assert ("bias", "tt") not in rows
     assert rows[("model_error", "tt")][5] == "5.5"
+    assert rows[("failures", "one run")][3:6] == ["at most 0", "0", "0"]
 
 
 def test_sources():
@@ -78,6 +79,7 @@ def test_sources():
     assert rows[("delay", "tt")][7] == "extracted core, other blocks schematic"
     assert rows[("margin_deg", "tt")][7] == "schematic"
     assert rows[("model_error", "tt")][7] == "model against the extracted core"
+    assert rows[("failures", "one run")][7] == "RTL"
 
 
 @pytest.mark.parametrize("dropped, message", [

@@ -44,3 +44,16 @@ about = "Model error"
 [[bench]]
 name = "calib"
 deck = "benches/slice.sp"
+
+[[bench]]
+name = "logic"
+command = "true"
+no_corners = "case"
+
+[[spec]]
+name = "failures"
+figure = "logic.failures"
+max = 0
+about = "Logic bench failures"
+corners = ["tt"]
+reason = "case"
