@@ -154,7 +154,10 @@ design notes.
        plus the systematic offset is 11.68 mV against 17.40 mV for 15.5 steps and 13.99 mV for the
        shorter reach. ``make calib-sample`` took the worst slow sample (111, -8.78 mV) to 0.83 mV
        at code +7, and the worst fast sample (247, +22.07 mV) to 0.78 mV at code -9, each with a
-       first correct bit 1.10 us after en.
+       first correct bit 1.10 us after en. The model bench holds the range at every corner (row
+       model_trim_range: 9.30, 2.30 and 6.15 mV to spare at tt, slow and fast), and the planted
+       fault dac_units_half, DAC units at half width, fails it. ``make yield`` calibrated the model
+       10,000 times a corner within 2 mV.
    * - F5
      - The wake bench's operating point falls back to a transient.
      - medium

@@ -1,0 +1,312 @@
+umbraslicer datasheet
+=====================
+
+umbraslicer is a single-ended data receiver for IHP SG13G2 that trims its own input offset at every
+wake-up. It slices 400 Mb/s data against a reference near mid-supply (vref 0.55 to 0.65 V) and
+drives a 50 fF next stage, from 1.08 to 1.32 V and -20 to 85 C, on sg13_lv devices. A
+self-biased complementary amplifier after Bazes compares the data pin with vref, and one inverter
+turns its output into full logic levels. A successive-approximation search in always-on logic sets
+a 5-bit signed current trim DAC in about 22 cycles of a 20 MHz clock, and keeps the code for short
+sleeps, so that a wake with the stored code needs no clock.
+
+The PMOS half of the amplifier, the DAC's units, the mux's PMOS devices and the driver's PMOS sit
+in one n-well, which a well bias forward-biases while the receiver is awake. The bias is largest at
+the slow, cold corner, where the PMOS devices starve, and smallest at the fast, hot corner. In sleep
+the well is at vdd and every junction is off.
+
+Key figures
+-----------
+
+The worst case over the corners and the 8-sample mismatch set of the clean-clone CI run at commit
+9068750 (``.ci/run``, which ends in ``signoff run`` on each configuration, SIGNOFF PASS), with the
+core (amplifier and trim DAC) drawn and extracted and the other blocks on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 16 16
+
+   * - Figure
+     - Value
+     - Limit
+   * - Input offset after calibration, vref 0.6 V
+     - 1.01 mV
+     - at most 4 mV
+   * - tpLH + tpHL at vref 0.6 V, +-150 mV swing, 50 fF
+     - 0.993 ns
+     - at most 1.0 ns
+   * - tpLH + tpHL at vref 0.55 and 0.65 V
+     - 1.27 ns
+     - at most 1.5 ns
+   * - Enable to first correct bit, calibration included
+     - 1.10 us
+     - at most 1.5 us
+   * - Enable to valid output with the stored code
+     - 3.85 ns
+     - at most 15 ns
+   * - Supply current at 400 Mb/s, typical
+     - 356 uA
+     - at most 400 uA
+   * - Disabled current of the analog blocks, ff, 1.32 V, 85 C
+     - 144 nA
+     - at most 200 nA
+
+Pins
+----
+
+The receiver is the analog top umbraslicer_analog and the calibration logic umbraslicer_cal. You
+join the logic's trim and cal outputs to the analog top, and its slice input to out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 60
+
+   * - Pin
+     - Direction
+     - Function
+   * - pad
+     - input
+     - Data, through the bus's 50 ohm. Never loaded while calibrating
+   * - vref
+     - input
+     - Reference, 0.55 to 0.65 V, through 50 ohm
+   * - out
+     - output
+     - Sliced data, out high when pad is above vref. Held low while en is low
+   * - en
+     - input
+     - Wake (1) or sleep (0). Acts on the analog blocks directly, with no clock
+   * - cal_req
+     - input
+     - Calibrate at this wake. Sampled while en is low and held while en is high
+   * - clk
+     - input
+     - Calibration clock, 20 MHz, needed only while calibrating
+   * - rst_n
+     - input
+     - Asynchronous reset, low active. Clears both code banks to +0, cal and ready
+   * - ready
+     - output
+     - High once a calibration has finished. Falls as a calibrating wake starts
+   * - cal, trim4 to trim0
+     - logic to analog
+     - Calibration state and trim code (trim4 is the sign, 1 raises the trip point)
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V. The logic's supply must stay up in sleep to keep the code
+
+Modes and sequencing
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 6 8 64
+
+   * - Mode
+     - en
+     - cal_req
+     - Behaviour
+   * - Sleep
+     - 0
+     - any
+     - Amplifier tails and DAC off, data gate open, inp tied to vref, out low. The logic keeps the
+       stored code and ready, and the clock may stop.
+   * - Wake with the stored code
+     - 1
+     - 0
+     - The analog blocks wake at once and the mux connects the data pin. out is valid within
+       3.85 ns at the worst corner.
+   * - Wake with calibration
+     - 1
+     - 1
+     - cal rises with en, so the data pin stays disconnected, and ready falls. The logic
+       synchronises en, lets the amplifier settle, decides the sign and the four magnitude bits,
+       stores the code, drops cal and raises ready. The first correct bit follows 1.10 us after en.
+
+A calibration cut short by sleep, with or without a clock, leaves the last complete code and ready
+as they were. The code is written into the idle one of two banks and selected a cycle later, so
+sleep at any clock edge leaves a complete code. cal_req can neither start nor stop a search while
+en is high. Hold en high until ready rises if you need a fresh code, and keep the logic's supply up
+in sleep.
+
+Electrical characteristics
+--------------------------
+
+Every row of the sign-off configurations at every corner, from the same CI run, whose commit the
+Run column names. The corners are tt (typical process,
+1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C). Worst is the value with the
+smallest margin over the vref levels and mismatch samples that the row runs, and margin is the
+distance from the limit in the row's unit (negative when missed). Stretch rows gate nothing, and
+reported rows have no limit. Source says what was simulated: the extracted core is slicer_core
+(amplifier and DAC) from its drawn layout with wiring capacitance, with the mux, driver, well bias
+and kit cells on the schematic. The logic and flow rows come from one run each, which times the
+slow and fast corners itself, and the logic's leakage is that of the flow's placed cells on the
+kit's cell SPICE, without wiring.
+
+.. include:: datasheet_rows.rst
+
+Behavioural model
+-----------------
+
+The Verilog-A model model/umbraslicer.va has the ports of umbraslicer_analog, so the logic drives
+it as it drives the transistors. OpenVAF compiles it (``make model``), and ngspice loads it through
+OSDI. It carries the input offset, the trim step with its half unit while cal is low, the gain of
+the stage and of the whole receiver, and a stage time constant and output resistance that set the
+delay. It is continuous in time, with no events. The model's guide (Behavioural model) gives its
+equations and limits. It has no supply current and no wake-up dynamics, so it serves calibration
+and slicing of an awake receiver.
+
+The model bench fits the parameters at each corner from runs of the extracted core with the other
+blocks on the schematic. The trip points at codes -15, -1, -0, +0, +1 and +15 give the offset, the
+step and the half unit. DC slopes give the gains, and the delays at +-75 and +-300 mV give the time
+constant and the output resistance. The model then calibrates with the logic through d_cosim and
+slices +-150 mV data, a swing that the fit never saw, and its tpLH + tpHL is held within 10% of the
+transistors' (rows model_delay and the model rows in the table above).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 14
+
+   * - Model bench, sign-off run
+     - tt
+     - slow
+     - fast
+   * - Offset, trip points at +0 and -0 less vref (mV)
+     - +5.32
+     - -0.79
+     - +15.22
+   * - Trim step (mV)
+     - 2.154
+     - 1.133
+     - 2.976
+   * - Half unit (steps)
+     - 0.505
+     - 0.468
+     - 0.535
+   * - Gain, out against pad
+     - 358
+     - 475
+     - 264
+   * - Stage gain, so against pad
+     - 17.9
+     - 21.1
+     - 15.5
+   * - Stage time constant (ps)
+     - 27.8
+     - 80.6
+     - 16.7
+   * - Output resistance (kohm)
+     - 2.12
+     - 3.04
+     - 1.37
+   * - tpLH + tpHL at +-150 mV, model after calibration (ns)
+     - 0.545
+     - 0.958
+     - 0.389
+   * - tpLH + tpHL at +-150 mV, extracted core (ns)
+     - 0.544
+     - 0.993
+     - 0.387
+   * - Model's delay error (%), at most 10
+     - 0.21
+     - 3.54
+     - 0.67
+   * - Shorter trim reach less 4.5 sigma and the systematic offset (mV), at least 0
+     - 9.30
+     - 2.30
+     - 6.15
+
+Calibration yield
+-----------------
+
+``make yield`` calibrates the model 10,000 times at each corner, each wake with an input offset
+drawn from the mean and sigma of the 300-sample mismatch record at that corner (fixed seed), with
+the parameters of a model bench run at that corner. The offset after trim comes from the model's
+equation with the final code. The record (Calibration yield on the model) lists the distribution
+and every failure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 16 16 18 18
+
+   * - Corner
+     - Wakes
+     - Within 4 mV (%)
+     - Within 2 mV (%)
+     - Worst after trim (mV)
+     - First bit, worst (us)
+   * - tt
+     - 10,000
+     - 100.00
+     - 100.00
+     - -1.09
+     - 1.1005
+   * - slow
+     - 10,000
+     - 100.00
+     - 100.00
+     - -0.60
+     - 1.1005
+   * - fast
+     - 10,000
+     - 100.00
+     - 100.00
+     - -1.59
+     - 1.1005
+
+The worst offset after trim is the larger of the two parts into which the half unit splits a step
+(its fitted size is 0.505, 0.468 and 0.535 steps at tt, slow and fast), as the search intends. In one wake of 30,000 (slow) the code differed from the search worked through on
+the model's equation, with the trial's trip point within microvolts of vref, and that wake still
+ended within 1 mV.
+
+Curves
+------
+
+The curves are drawn by ``make plots`` (scripts/plots.py) from the sign-off run named above, the
+mismatch record and the yield record. Each plot's title names its bench and netlist.
+
+.. image:: plots/trim_trip_points.png
+   :alt: Trip point against trim code at each corner and vref
+
+The trip point against the trim code at each corner, trim bench, extracted core. The steps of sign
+0 are smaller than those of sign 1, and the steps shrink towards full scale.
+
+.. image:: plots/slice_delay.png
+   :alt: tpLH + tpHL against vref at each corner
+
+tpLH + tpHL against vref at each corner, slice bench, extracted core, with the 1.0 ns limit at
+vref 0.6 V and the 1.5 ns limit at 0.55 and 0.65 V.
+
+.. image:: plots/slice_waveform_slow.png
+   :alt: Slice waveform at the slow corner
+
+The pad, vref and out at the slow corner, vref 0.6 V, code +0, slice bench, extracted core.
+
+.. image:: plots/offset_trim.png
+   :alt: Offset before and after trim over the mismatch set
+
+The offset before trim over the 300 samples of the mismatch record (transistors, extracted core),
+and after trim over the 8 samples of the calib bench (transistors) and the 10,000 wakes of the
+yield record (model).
+
+Layout
+------
+
+.. image:: slicer_core_layout.png
+   :alt: slicer_core as drawn
+
+slicer_core, the amplifier and the trim DAC, is drawn in Magic from the kit's device generators
+(layout/slicer_core.tcl). The input pairs are common-centroid, and the DAC's units are
+interdigitated about the weight-1 unit with dummies at the ends. The sign-off run's DRC, LVS and
+extraction of the core pass (slicer_core configuration), and every row that holds the core uses
+the extracted netlist with its wiring capacitance.
+
+Open items
+----------
+
+The second, 1.8 V input range on sg13_hv devices is not built. Two aims of the architecture are
+missed after three recorded attempts each, and no row of the specification depends on them: the
+systematic offset at vref 0.6 V is -0.8, +5.3 and +15.2 mV at slow, tt and fast against an aim of
+2 mV (the trim range covers it at every corner), and tpLH + tpHL at slow is 0.893 ns on the schematic
+against an aim of 0.85 ns (the 1.0 ns row holds on the extracted core). The logic's leakage in
+sleep, 1737 nA at the fast corner, is about twelve times that of the analog blocks and is reported,
+not limited.

@@ -55,57 +55,45 @@ outputs reaches the analog blocks through a kit buffer.
 
 ## Results
 
-The figures below come from one clean-clone CI run (`.ci/run`, which calls `make test` and so
-`signoff run signoff/umbraslicer.toml`), on 2026-12-25 at commit db091ab. Every bench that holds
-the core runs the extracted slicer_core (devices and wiring capacitance from the drawn layout) with the other blocks
-(input_mux, well_bias, output_driver and the kit's cells) on the schematic; the sign-off report
-calls such a run "met on the schematic", because not every block is drawn. The mux and driver rows
-are those blocks alone, on the schematic. Each entry is the worst value at that corner (both ends
-where the row has no direction). The corners are tt (27 C, 1.2 V), slow (ss, -20 C, 1.08 V) and
-fast (ff, 85 C, 1.32 V); offsets after trim are over the 8-sample mismatch set at each corner.
+The datasheet, doc/datasheet.rst, gives every row of both sign-off configurations at every corner,
+with its limit, its margin, its source (model, schematic or extracted core) and the run that made
+it, and the behavioural model's figures, the calibration-yield record and the main curves. Its
+figures come from one clean-clone CI run (`.ci/run`, which calls `make test` and so `signoff run`
+on each configuration), on 2026-12-25 at commit 9068750, which ended in SIGNOFF PASS for slicer_core
+and for umbraslicer (32 of 32 rows, 3 of 3 planted faults caught) and took 27 minutes on 8 cores.
+Every bench that holds the core runs the extracted slicer_core (devices and wiring capacitance from
+the drawn layout) with the other blocks on the schematic, which the sign-off report calls "met on
+the schematic" because not every block is drawn. The binding rows at their worst corner:
 
-| Row | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| Offset after calibration, worst of 8 samples (mV) | at most 4, stretch 2 | 1.01 | 0.44 | 1.01 |
-| Offset before trim, signed, 8 samples (mV), reported | | 2.97 to 8.64 | -3.31 to 2.08 | 13.1 to 20.0 |
-| Enable to first correct bit, calibration included (us) | at most 1.5 | 1.10 | 1.10 | 1.10 |
-| Enable to valid output, stored code (ns) | at most 15 | 2.60 | 3.85 | 2.08 |
-| tpLH + tpHL at vref 0.6 V (ns) | at most 1.0 | 0.544 | 0.993 | 0.387 |
-| tpLH + tpHL at vref 0.55 and 0.65 V, worse (ns) | at most 1.5 | 0.606 | 1.266 | 0.410 |
-| tpLH + tpHL at ss, 1.08 V, 85 C, vref 0.6 V (ns) | at most 1.0 | | 0.771 | |
-| Pulse-width distortion (ps), stretch | at most 150 | 12 | 12 | 34 |
-| Supply current at 400 Mb/s (uA) | at most 400 | 356 | | |
-| Supply current at codes +15 and -15 (uA), reported | | 412 and 350 | | |
-| Disabled current of the analog blocks, worst pad state (nA) | at most 200 | | | 144 |
-| Leakage of the logic as kit cells (nA), reported | | | | 1164 |
-| Self-bias settling after enable, from either rail (ns) | at most 10 | 2.91 | 5.87 | 2.17 |
-| Phase margin of the self-bias loop, vref 0.55 to 0.65 V (degrees) | at least 45 | 63.5 to 76.4 | 51.3 to 60.3 | 62.7 to 73.5 |
-| PRBS7 bits of 127 after calibration | 127 | 127 | 127 | 127 |
-| out in phase with the pad, and held low asleep (V) | 1, at most 0.1 | 1, 3.5e-8 | 1, 1.5e-9 | 1, 2.1e-6 |
-| nw forward bias awake (V) | 0.5 to 0.7 at slow, at most 0.7 | 0.512 | 0.589 | 0.416 |
-| nw settling after enable (ns) | at most 5 | 1.23 | 4.05 | 0.90 |
-| nw overshoot past its settled bias (mV) | at most 10 | 1.71 | 0.04 | 0.01 |
-| vdd less nw asleep (V) | at most 0.01 | 0 | 0 | 1e-6 |
-| Both mux gates off, shortest (ps) | at least 100 | 334 | 429 | 286 |
-| Data gate's turn-on drive during calibration (V) | at most 0.1 | 0.010 | 0.013 | 0.015 |
-| inp away from vref during calibration (mV) | at most 10 | 8.47 | 5.12 | 7.83 |
-| Charge from the data pin during calibration (fC), reported | | 0.17 | 0.15 | 0.79 |
-| Code kept through a search cut by sleep, and output valid after it | 1 and 1 | 1 and 1 | | |
-| Trim step, vref 0.55 to 0.65 V (mV), reported | | 1.95 to 2.17 | 0.93 to 1.13 | 2.67 to 3.22 |
-| Shorter trim reach, vref 0.55 to 0.65 V (mV), reported | | 23.0 to 25.5 | 11.8 to 14.0 | 24.1 to 35.4 |
-| Systematic offset at vref 0.55, 0.6 and 0.65 V (mV), reported | | +8.66, +5.32, +0.71 | +2.09, -0.76, -2.93 | +24.1, +15.2, +9.51 |
-| Input mux alone, tpLH + tpHL (ps), reported against an 80 ps share | | 54 | 90 | 36 |
-| Input mux alone, leakage asleep (nA), reported | | 0.63 | 0.03 | 33.5 |
-| Output driver alone into 50 fF, tpLH + tpHL (ps), reported against a 300 ps share | | 213 | 302 | 158 |
+| Row | Limit | Worst | Corner |
+|---|---|---|---|
+| Offset after calibration at vref 0.6 V, 8 samples | at most 4 mV | 1.01 mV | fast |
+| Enable to first correct bit, calibration included | at most 1.5 us | 1.10 us | every corner |
+| Enable to valid output with the stored code | at most 15 ns | 3.85 ns | slow |
+| tpLH + tpHL at vref 0.6 V | at most 1.0 ns | 0.993 ns | slow |
+| tpLH + tpHL at vref 0.55 and 0.65 V | at most 1.5 ns | 1.27 ns | slow |
+| Supply current at 400 Mb/s | at most 400 uA | 356 uA | tt |
+| Disabled current of the analog blocks | at most 200 nA | 144 nA | fast |
+| Self-bias settling after enable | at most 10 ns | 5.87 ns | slow |
+| Phase margin of the self-bias loop | at least 45 degrees | 51.3 degrees | slow |
+| PRBS7 bits after calibration | 127 of 127 | 127 | every corner |
+| Model's tpLH + tpHL against the transistors' | at most 10% | 3.54% | slow |
+| Logic's routing violations, slack at slow and fast | 0, at least 0 ns | 0, 0.48 ns, 0.20 ns | one flow run |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | one run |
 
-The logic bench (Verilator, around a model of the slicer) gives 0 failures and the Icarus reset test
-0 unknown outputs.
+The logic's leakage in sleep, which is reported and not limited, is 1737 nA at the fast corner on
+the flow's placed cells (775 nA in the code register, 815 nA in the search and 147 nA in the
+synchronisers), about twelve times the analog blocks' 144 nA. `make yield` calibrated the model
+10,000 times at each corner with offsets drawn from the mismatch record, and every wake ended
+within 2 mV (worst 1.09, 0.60 and 1.59 mV at tt, slow and fast) with its first correct bit 1.10 us
+after en (doc/yield.rst).
 
-Two aims of the architecture are missed, after the recorded attempts in the design notes, and stay on
-`signoff/pending`: tpLH + tpHL at slow is 0.893 ns on the schematic against an aim of 0.85 ns (the
-1.0 ns row holds on the extracted core, at 0.993 ns), and the systematic offset at vref 0.6 V is -0.8, +5.3 and
-+15.2 mV at slow, tt and fast against an aim of 2 mV. The trim range covers the systematic offset
-with 4.5 sigma of mismatch at every corner.
+Two aims of the architecture are missed, after the recorded attempts in the design notes, and stay
+on `signoff/pending`: tpLH + tpHL at slow is 0.893 ns on the schematic against an aim of 0.85 ns
+(the 1.0 ns row holds on the extracted core, at 0.993 ns), and the systematic offset at vref 0.6 V
+is -0.8, +5.3 and +15.2 mV at slow, tt and fast against an aim of 2 mV. The trim range covers the
+systematic offset with 4.5 sigma of mismatch at every corner (row model_trim_range). The second,
+1.8 V input range is later work and stands on the list too.
 
 ### Mismatch and crossings
 
@@ -171,7 +159,7 @@ Run the tests and the whole sign-off of every configuration in `signoff/`:
 logic (`flow/run.sh`, about a minute on two cores) and writes its final netlist as SPICE with
 `scripts/gate_netlist.py` for the sleep bench, draws the core,
 runs pytest, runs `signoff run` on each configuration and prints `signoff/pending`. CI runs the same
-through `.ci/run`; the run above took 27 minutes on 8 cores, two more than the 25 minutes aimed at.
+through `.ci/run`; the run above took 27 minutes on 8 cores.
 
 ## Layout of the project
 
