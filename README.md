@@ -151,14 +151,20 @@ mismatch record and the model's yield record in build/yield:
 alone, which the plot then says. Each plot's title names its bench, its netlist and the kind of run,
 and its PNG comment holds the command that drew it.
 
+Write the datasheet's table of every row at every corner (doc/datasheet_rows.rst) from the sign-off
+runs of both configurations, naming the run in its last column:
+
+    python3 scripts/datasheet.py --pair signoff/umbraslicer.toml build/signoff/umbraslicer \
+        --pair signoff/slicer_core.toml build/signoff/slicer_core --label "CI at COMMIT"
+
 Run the tests and the whole sign-off of every configuration in `signoff/`:
 
     make test
 
-`make test` builds the model, the d_cosim library and the logic benches, runs the stock OpenROAD flow on the
-logic (`flow/run.sh`, about a minute on two cores) and writes its final netlist as SPICE with
-`scripts/gate_netlist.py` for the sleep bench, draws the core,
-runs pytest, runs `signoff run` on each configuration and prints `signoff/pending`. CI runs the same
+`make test` builds the model, the d_cosim library and the logic benches, runs the stock OpenROAD
+flow on the logic (`flow/run.sh`, about a minute on two cores) and writes its final netlist as
+SPICE with `scripts/gate_netlist.py` for the sleep bench, draws the core, runs pytest, runs
+`signoff run` on each configuration and prints `signoff/pending`. CI runs the same
 through `.ci/run`; the run above took 27 minutes on 8 cores.
 
 ## Layout of the project
