@@ -131,16 +131,15 @@ in sleep.
 Electrical characteristics
 --------------------------
 
-Every row of the sign-off configurations at every corner, from the same CI run, whose commit the
-Run column names. The corners are tt (typical process,
-1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C). Worst is the value with the
-smallest margin over the vref levels and mismatch samples that the row runs, and margin is the
-distance from the limit in the row's unit (negative when missed). Stretch rows gate nothing, and
-reported rows have no limit. Source says what was simulated: the extracted core is slicer_core
-(amplifier and DAC) from its drawn layout with wiring capacitance, with the mux, driver, well bias
-and kit cells on the schematic. The logic and flow rows come from one run each, which times the
-slow and fast corners itself, and the logic's leakage is that of the flow's placed cells on the
-kit's cell SPICE, without wiring.
+Every row of the sign-off configurations at every corner, from the same CI run, whose commit the Run
+column names. The corners are tt (typical process, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast
+(ff, 1.32 V, 85 C). Worst is the value with the smallest margin over the vref levels and mismatch
+samples that the row runs, and margin is the distance from the limit in the row's unit (negative
+when missed). Stretch rows gate nothing, and reported rows have no limit. Source says what was
+simulated: the extracted core is slicer_core (amplifier and DAC) from its drawn layout with wiring
+capacitance, with the mux, driver, well bias and kit cells on the schematic. The logic bench and the
+flow each run once (the flow times the slow and fast corners itself), and the logic's leakage is
+that of the flow's placed cells on the kit's cell SPICE, without wiring.
 
 .. include:: datasheet_rows.rst
 
