@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 import bits
+import model_bench
 from png_comment import mark_generated
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -34,7 +35,6 @@ TRIM_CODES = (("-15", -15.5), ("-1", -1.5), ("-0", -0.5), ("+0", 0.5), ("+1", 1.
 TRIM_FIGURES = tuple(f"trip_{label.replace('-', 'minus').replace('+', 'plus')}_mv" for label, _ in TRIM_CODES)
 
 WHERE = re.compile(r"(?P<corner>[^\s=]+)(?P<params>(?: [^\s=]+=[^\s=]+)*)(?: sample (?P<sample>\d+))?")
-PRINTED = re.compile(r"(?P<name>\w+) = (?P<value>\S+)")
 NUMBER = bits.NUMBER
 
 SIZE_INCHES = (6.4, 4.0)
@@ -129,19 +129,10 @@ def read_values(path):
 
 def read_printed(path, names):
     """Return {name: value} for figures that a run printed once each as 'name = number'."""
-    found = {name: [] for name in names}
-    for line in read_text(path, "run log").splitlines():
-        match = PRINTED.fullmatch(line.strip())
-        if match and match["name"] in found:
-            found[match["name"]].append(match["value"])
-    values = {}
-    for name, fields in found.items():
-        if len(fields) != 1:
-            raise PlotError(f"{path}: {name} printed {len(fields)} times, expected once")
-        if not NUMBER.fullmatch(fields[0]):
-            raise PlotError(f"{path}: {name} is not a number: {fields[0]!r}")
-        values[name] = float(fields[0])
-    return values
+    try:
+        return model_bench.read_figures(read_text(path, "run log"), names)
+    except model_bench.BenchError as error:
+        raise PlotError(f"{path}: {error}") from None
 
 
 def core_netlist(run):
