@@ -11,7 +11,7 @@ OSDI_DIR  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 SHELL       := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 
-.PHONY: all model yield cosim cosim-smoke logic-bench logic-build flow gates includes function test signoff mismatch calib-sample layout layout-rules layout-plot clean
+.PHONY: all model yield cosim cosim-smoke logic-bench logic-build flow gates includes function test signoff mismatch calib-sample layout layout-rules layout-plot plots clean
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -185,7 +185,6 @@ PLOTS_SIGNOFF ?= build/signoff/umbraslicer
 PLOTS_YIELD   ?= build/yield
 PLOTS_OPTIONS ?=
 
-.PHONY: plots
 plots: layout-plot
 	python3 scripts/plots.py $(foreach run,$(PLOTS_SIGNOFF),--signoff $(run)) \
 		--mismatch $(MISMATCH_DIR) --mismatch-samples $(MISMATCH_SAMPLES) --yield $(PLOTS_YIELD) $(PLOTS_OPTIONS)
