@@ -3,26 +3,33 @@
 .include circuits/umbraslicer_analog.spice
 .param vdd=1.2 vref=0.6 ui=2.5n edge=0.5n
 .csparam level={vdd}
+.csparam half={vdd/2}
+.csparam vrefmid={vref}
+.csparam sweeplow={vref-0.1}
+.csparam sweephigh={vref+0.1}
 
 * supplies, the bench's own logic on its own
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 
 * reference and data through 50 ohm
+* voff moves the data's centre onto a code's trip point.
 vvref vrefsrc 0 {vref}
 rvref vrefsrc vref 50
-vpad padsrc 0 pulse({vref-0.15} {vref+0.15} 2n {edge} {edge} {ui-edge} {2*ui})
+vpad padsrc padshift pulse({vref-0.15} {vref+0.15} 2n {edge} {edge} {ui-edge} {2*ui})
+voff padshift 0 0
 rpad padsrc pad 50
 
 * controls through kit buffers
 ven ensrc 0 {vdd}
 vcal calsrc 0 0
 vsign signsrc 0 {vdd}
+vm3 m3src 0 0
 vmag magsrc 0 0
 xben en ensrc vddl 0 sg13g2_buf_1
 xbcal cal calsrc vddl 0 sg13g2_buf_1
 xbt4 trim4 signsrc vddl 0 sg13g2_buf_1
-xbt3 trim3 magsrc vddl 0 sg13g2_buf_1
+xbt3 trim3 m3src vddl 0 sg13g2_buf_1
 xbt2 trim2 magsrc vddl 0 sg13g2_buf_1
 xbt1 trim1 magsrc vddl 0 sg13g2_buf_1
 xbt0 trim0 magsrc vddl 0 sg13g2_buf_1
@@ -32,9 +39,8 @@ xdut pad vref out en cal trim4 trim3 trim2 trim1 trim0 vdd 0 umbraslicer_analog
 cload out 0 50f
 
 .control
-* code +0
+* code +0, data about vref
 tran 5p 32n
-let half = level/2
 meas tran tin_rise when v(pad)=v(vref) rise=4
 meas tran tout_rise when v(out)=$&half rise=4
 meas tran tin_fall when v(pad)=v(vref) fall=4
@@ -47,7 +53,6 @@ meas tran idd_avg avg i(vdd) from=12n to=32n
 let idd = -idd_avg*1e6
 meas tran out_at_high find v(out) at=29.5n
 meas tran out_at_low find v(out) at=27n
-print delay_sum pwd idd out_at_high out_at_low
 echo "delay_sum_ns = $&delay_sum"
 echo "pwd_ps = $&pwd"
 echo "idd_ua = $&idd"
@@ -64,16 +69,164 @@ cutout v(pad) v(vref) v(out)
 set numdgt=12
 wrdata slice.dat v(pad) v(vref) v(out)
 
-* codes +15 and -15
-alter vmag dc = $&level
-tran 5p 32n
-meas tran idd_avg avg i(vdd) from=12n to=32n
-let idd = -idd_avg*1e6
-echo "idd_fullscale_ua = $&idd"
+* delay over the trim range
+* Each code's trip point comes from a DC sweep of the pad, which has no
+* hysteresis to average out, and the data is then centred on it, as a sample
+* whose offset the code cancels sees it. Delay runs from the pad crossing the
+* trip point.
+
+* code -15
 alter vsign dc = 0
-tran 5p 32n
-meas tran idd_avg avg i(vdd) from=12n to=32n
-let idd = -idd_avg*1e6
-echo "idd_fullscale_ua = $&idd"
+alter vm3 dc = $&level
+alter vmag dc = $&level
+alter voff dc = 0
+dc vpad $&sweeplow $&sweephigh 1m
+meas dc coarse_m15 when v(out)=$&half cross=1
+let finelow = coarse_m15 - 2m
+let finehigh = coarse_m15 + 2m
+dc vpad $&finelow $&finehigh 20u
+meas dc trip_m15 when v(out)=$&half cross=1
+let shift = trip_m15 - vrefmid
+let offset = shift*1000
+echo "trip_m15_mv = $&offset"
+set trip = "$&trip_m15"
+alter voff dc = $&shift
+tran 5p 20n
+meas tran in_rise_m15 when v(pad)=$trip rise=3
+meas tran out_rise_m15 when v(out)=$&half rise=3
+meas tran in_fall_m15 when v(pad)=$trip fall=3
+meas tran out_fall_m15 when v(out)=$&half fall=3
+meas tran idd_m15 avg i(vdd) from=10n to=20n
+let delay = (out_rise_m15 - in_rise_m15 + out_fall_m15 - in_fall_m15)*1e9
+let idd = -idd_m15*1e6
+echo "delay_m15_ns = $&delay"
+set d_m15 = "$&delay"
+echo "idd_m15_ua = $&idd"
+set i_m15 = "$&idd"
+
+* code -7
+alter vsign dc = 0
+alter vm3 dc = 0
+alter vmag dc = $&level
+alter voff dc = 0
+dc vpad $&sweeplow $&sweephigh 1m
+meas dc coarse_m7 when v(out)=$&half cross=1
+let finelow = coarse_m7 - 2m
+let finehigh = coarse_m7 + 2m
+dc vpad $&finelow $&finehigh 20u
+meas dc trip_m7 when v(out)=$&half cross=1
+let shift = trip_m7 - vrefmid
+let offset = shift*1000
+echo "trip_m7_mv = $&offset"
+set trip = "$&trip_m7"
+alter voff dc = $&shift
+tran 5p 20n
+meas tran in_rise_m7 when v(pad)=$trip rise=3
+meas tran out_rise_m7 when v(out)=$&half rise=3
+meas tran in_fall_m7 when v(pad)=$trip fall=3
+meas tran out_fall_m7 when v(out)=$&half fall=3
+let delay = (out_rise_m7 - in_rise_m7 + out_fall_m7 - in_fall_m7)*1e9
+echo "delay_m7_ns = $&delay"
+set d_m7 = "$&delay"
+
+* code +0
+alter vsign dc = $&level
+alter vm3 dc = 0
+alter vmag dc = 0
+alter voff dc = 0
+dc vpad $&sweeplow $&sweephigh 1m
+meas dc coarse_p0 when v(out)=$&half cross=1
+let finelow = coarse_p0 - 2m
+let finehigh = coarse_p0 + 2m
+dc vpad $&finelow $&finehigh 20u
+meas dc trip_p0 when v(out)=$&half cross=1
+let shift = trip_p0 - vrefmid
+let offset = shift*1000
+echo "trip_p0_mv = $&offset"
+set trip = "$&trip_p0"
+alter voff dc = $&shift
+tran 5p 20n
+meas tran in_rise_p0 when v(pad)=$trip rise=3
+meas tran out_rise_p0 when v(out)=$&half rise=3
+meas tran in_fall_p0 when v(pad)=$trip fall=3
+meas tran out_fall_p0 when v(out)=$&half fall=3
+let delay = (out_rise_p0 - in_rise_p0 + out_fall_p0 - in_fall_p0)*1e9
+echo "delay_p0_ns = $&delay"
+set d_p0 = "$&delay"
+
+* code +7
+alter vsign dc = $&level
+alter vm3 dc = 0
+alter vmag dc = $&level
+alter voff dc = 0
+dc vpad $&sweeplow $&sweephigh 1m
+meas dc coarse_p7 when v(out)=$&half cross=1
+let finelow = coarse_p7 - 2m
+let finehigh = coarse_p7 + 2m
+dc vpad $&finelow $&finehigh 20u
+meas dc trip_p7 when v(out)=$&half cross=1
+let shift = trip_p7 - vrefmid
+let offset = shift*1000
+echo "trip_p7_mv = $&offset"
+set trip = "$&trip_p7"
+alter voff dc = $&shift
+tran 5p 20n
+meas tran in_rise_p7 when v(pad)=$trip rise=3
+meas tran out_rise_p7 when v(out)=$&half rise=3
+meas tran in_fall_p7 when v(pad)=$trip fall=3
+meas tran out_fall_p7 when v(out)=$&half fall=3
+let delay = (out_rise_p7 - in_rise_p7 + out_fall_p7 - in_fall_p7)*1e9
+echo "delay_p7_ns = $&delay"
+set d_p7 = "$&delay"
+
+* code +15
+alter vsign dc = $&level
+alter vm3 dc = $&level
+alter vmag dc = $&level
+alter voff dc = 0
+dc vpad $&sweeplow $&sweephigh 1m
+meas dc coarse_p15 when v(out)=$&half cross=1
+let finelow = coarse_p15 - 2m
+let finehigh = coarse_p15 + 2m
+dc vpad $&finelow $&finehigh 20u
+meas dc trip_p15 when v(out)=$&half cross=1
+let shift = trip_p15 - vrefmid
+let offset = shift*1000
+echo "trip_p15_mv = $&offset"
+set trip = "$&trip_p15"
+alter voff dc = $&shift
+tran 5p 20n
+meas tran in_rise_p15 when v(pad)=$trip rise=3
+meas tran out_rise_p15 when v(out)=$&half rise=3
+meas tran in_fall_p15 when v(pad)=$trip fall=3
+meas tran out_fall_p15 when v(out)=$&half fall=3
+meas tran idd_p15 avg i(vdd) from=10n to=20n
+let delay = (out_rise_p15 - in_rise_p15 + out_fall_p15 - in_fall_p15)*1e9
+let idd = -idd_p15*1e6
+echo "delay_p15_ns = $&delay"
+set d_p15 = "$&delay"
+echo "idd_p15_ua = $&idd"
+set i_p15 = "$&idd"
+
+* the largest delay over the five codes, and the larger full-scale current
+let worst = $d_m15
+if $d_m7 > worst
+  let worst = $d_m7
+end
+if $d_p0 > worst
+  let worst = $d_p0
+end
+if $d_p7 > worst
+  let worst = $d_p7
+end
+if $d_p15 > worst
+  let worst = $d_p15
+end
+echo "delay_trim_range_ns = $&worst"
+let fullscale = $i_m15
+if $i_p15 > fullscale
+  let fullscale = $i_p15
+end
+echo "idd_fullscale_ua = $&fullscale"
 .endc
 .end

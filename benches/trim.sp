@@ -1,17 +1,21 @@
 * umbraslicer trim bench
 
 .include circuits/umbraslicer_analog.spice
-.param vdd=1.2 vref=0.6 span=0.1 ramp=200n
+.param vdd=1.2 vref=0.6
 .csparam level={vdd}
+.csparam half={vdd/2}
+.csparam vrefmid={vref}
+.csparam sweeplow={vref-0.1}
+.csparam sweephigh={vref+0.1}
 
 * supplies
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 
-* reference, and a slow triangle on the pad
+* reference, and the pad that the DC sweeps move
 vvref vrefsrc 0 {vref}
 rvref vrefsrc vref 50
-vpad padsrc 0 pwl(0 {vref-span} 5n {vref-span} {5n+ramp} {vref+span} {5n+2*ramp} {vref-span})
+vpad padsrc 0 {vref}
 rpad padsrc pad 50
 
 * controls through kit buffers
@@ -35,7 +39,10 @@ xdut pad vref out en cal trim4 trim3 trim2 trim1 trim0 vdd 0 umbraslicer_analog
 cload out 0 50f
 
 .control
-let half = level/2
+* trip points
+* A trip point is where out crosses vdd/2 in a DC sweep of the pad, the limit
+* of the mean of a slow ramp's two crossings. A 1 mV sweep finds it and a
+* 20 uV sweep about it sets it.
 
 * code -15
 alter vsign dc = 0
@@ -43,13 +50,14 @@ alter vmag3 dc = $&level
 alter vmag2 dc = $&level
 alter vmag1 dc = $&level
 alter vmag0 dc = $&level
-tran 0.1n 405n
-meas tran tup when v(out)=$&half rise=1
-meas tran tdown when v(out)=$&half fall=1
-meas tran padup find v(pad) at=tup
-meas tran paddown find v(pad) at=tdown
-let trip = (padup + paddown)/2*1000
-set trip_m15 = "$&trip"
+dc vpad $&sweeplow $&sweephigh 1m
+meas dc coarse when v(out)=$&half cross=1
+let finelow = coarse - 2m
+let finehigh = coarse + 2m
+dc vpad $&finelow $&finehigh 20u
+meas dc trip when v(out)=$&half cross=1
+let trip_mv = trip*1000
+set trip_m15 = "$&trip_mv"
 
 * code -1
 alter vsign dc = 0
@@ -57,13 +65,14 @@ alter vmag3 dc = 0
 alter vmag2 dc = 0
 alter vmag1 dc = 0
 alter vmag0 dc = $&level
-tran 0.1n 405n
-meas tran tup when v(out)=$&half rise=1
-meas tran tdown when v(out)=$&half fall=1
-meas tran padup find v(pad) at=tup
-meas tran paddown find v(pad) at=tdown
-let trip = (padup + paddown)/2*1000
-set trip_m1 = "$&trip"
+dc vpad $&sweeplow $&sweephigh 1m
+meas dc coarse when v(out)=$&half cross=1
+let finelow = coarse - 2m
+let finehigh = coarse + 2m
+dc vpad $&finelow $&finehigh 20u
+meas dc trip when v(out)=$&half cross=1
+let trip_mv = trip*1000
+set trip_m1 = "$&trip_mv"
 
 * code -0
 alter vsign dc = 0
@@ -71,13 +80,14 @@ alter vmag3 dc = 0
 alter vmag2 dc = 0
 alter vmag1 dc = 0
 alter vmag0 dc = 0
-tran 0.1n 405n
-meas tran tup when v(out)=$&half rise=1
-meas tran tdown when v(out)=$&half fall=1
-meas tran padup find v(pad) at=tup
-meas tran paddown find v(pad) at=tdown
-let trip = (padup + paddown)/2*1000
-set trip_m0 = "$&trip"
+dc vpad $&sweeplow $&sweephigh 1m
+meas dc coarse when v(out)=$&half cross=1
+let finelow = coarse - 2m
+let finehigh = coarse + 2m
+dc vpad $&finelow $&finehigh 20u
+meas dc trip when v(out)=$&half cross=1
+let trip_mv = trip*1000
+set trip_m0 = "$&trip_mv"
 
 * code +0
 alter vsign dc = $&level
@@ -85,13 +95,14 @@ alter vmag3 dc = 0
 alter vmag2 dc = 0
 alter vmag1 dc = 0
 alter vmag0 dc = 0
-tran 0.1n 405n
-meas tran tup when v(out)=$&half rise=1
-meas tran tdown when v(out)=$&half fall=1
-meas tran padup find v(pad) at=tup
-meas tran paddown find v(pad) at=tdown
-let trip = (padup + paddown)/2*1000
-set trip_p0 = "$&trip"
+dc vpad $&sweeplow $&sweephigh 1m
+meas dc coarse when v(out)=$&half cross=1
+let finelow = coarse - 2m
+let finehigh = coarse + 2m
+dc vpad $&finelow $&finehigh 20u
+meas dc trip when v(out)=$&half cross=1
+let trip_mv = trip*1000
+set trip_p0 = "$&trip_mv"
 
 * code +1
 alter vsign dc = $&level
@@ -99,13 +110,14 @@ alter vmag3 dc = 0
 alter vmag2 dc = 0
 alter vmag1 dc = 0
 alter vmag0 dc = $&level
-tran 0.1n 405n
-meas tran tup when v(out)=$&half rise=1
-meas tran tdown when v(out)=$&half fall=1
-meas tran padup find v(pad) at=tup
-meas tran paddown find v(pad) at=tdown
-let trip = (padup + paddown)/2*1000
-set trip_p1 = "$&trip"
+dc vpad $&sweeplow $&sweephigh 1m
+meas dc coarse when v(out)=$&half cross=1
+let finelow = coarse - 2m
+let finehigh = coarse + 2m
+dc vpad $&finelow $&finehigh 20u
+meas dc trip when v(out)=$&half cross=1
+let trip_mv = trip*1000
+set trip_p1 = "$&trip_mv"
 
 * code +15
 alter vsign dc = $&level
@@ -113,16 +125,17 @@ alter vmag3 dc = $&level
 alter vmag2 dc = $&level
 alter vmag1 dc = $&level
 alter vmag0 dc = $&level
-tran 0.1n 405n
-meas tran tup when v(out)=$&half rise=1
-meas tran tdown when v(out)=$&half fall=1
-meas tran padup find v(pad) at=tup
-meas tran paddown find v(pad) at=tdown
-let trip = (padup + paddown)/2*1000
-set trip_p15 = "$&trip"
+dc vpad $&sweeplow $&sweephigh 1m
+meas dc coarse when v(out)=$&half cross=1
+let finelow = coarse - 2m
+let finehigh = coarse + 2m
+dc vpad $&finelow $&finehigh 20u
+meas dc trip when v(out)=$&half cross=1
+let trip_mv = trip*1000
+set trip_p15 = "$&trip_mv"
 
 * figures in mV about vref
-let ref = v(vref)[0]*1000
+let ref = vrefmid*1000
 let middle = ($trip_m0 + $trip_p0)/2
 let lsb = ($trip_p1 - $trip_m1)/3
 let zero_step = $trip_p0 - $trip_m0
@@ -133,8 +146,12 @@ if reach_down < reach_up
   let range = reach_down
 end
 let systematic = middle - ref
+let step_up = reach_up/15.5
+let step_down = reach_down/15.5
 echo "lsb_mv = $&lsb"
 echo "step_at_zero_mv = $&zero_step"
+echo "step_up_mv = $&step_up"
+echo "step_down_mv = $&step_down"
 echo "range_mv = $&range"
 echo "reach_up_mv = $&reach_up"
 echo "reach_down_mv = $&reach_down"

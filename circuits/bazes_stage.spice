@@ -1,6 +1,6 @@
 * Bazes self-biased input stage
 
-.subckt bazes_stage inp inm sb sbt so pg ng nw en enb vdd vss
+.subckt bazes_stage inp inm sb sbt so pg ng nw en enb ps ns vdd vss
 
 * shared tails
 * Both tails carry both branches. They are three and four times the input widths because the tails' drain

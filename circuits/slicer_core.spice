@@ -1,6 +1,6 @@
 * Input stage with its trim DAC
 
 .subckt slicer_core inp inm sb sbt so pg ng nw en enb vref sign m3 m2 m1 m0 cal vdd vss
-xstage inp inm sb sbt so pg ng nw en enb vdd vss bazes_stage
-xdac sb so pg nw vref sign m3 m2 m1 m0 cal en vdd vss trim_dac
+xstage inp inm sb sbt so pg ng nw en enb ps ns vdd vss bazes_stage
+xdac sb ps ns nw vref sign m3 m2 m1 m0 cal en enb vdd vss trim_dac
 .ends

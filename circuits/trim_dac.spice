@@ -1,18 +1,25 @@
 * Trim DAC, 5-bit signed
 
-* one unit
-* A unit copies half of the stage's PMOS side at 1/20 of its widths, so its current follows the branch current and
-* the step follows I/gm of the input pair over corners. The units of a bit share one pair of switches, because
-* per-unit switches put 8.5 um of drain on so and cost about 100 ps at the slow corner.
-.subckt trim_unit pg vref drain nw vdd
-xtail tail pg vdd nw sg13_lv_pmos w=1.8u l=0.13u   $ 1/20 of the 36 um tail half
-xinput drain vref tail nw sg13_lv_pmos w=1.2u l=0.13u $ 1/20 of the 24 um input device, a step of 1.1 mV at slow
+* trim fingers
+* A unit is an extra finger of the stage's input pair on the sb side, with its gate at vref and its source on the
+* tail node, so the code moves current between the branches and leaves the tails' bias alone. A current source
+* sinking from sb shifted that bias and added 108 ps at code +15 at slow. The trip point moves less with each
+* added finger (at ff, 85 C and vref 0.55 V the first sourcing unit moves it 3.8 mV and the others 2.1 mV on
+* average), and the sourcing side must reach 4.5 sigma plus the +24 mV systematic offset there.
+.subckt trim_punit ps vref drain nw
+xinput drain vref ps nw sg13_lv_pmos w=4.4u l=0.13u ng=2  $ 0.18 of the 24 um device, -15 reaches 35 mV at ff 0.55 V
 .ends
 
-* half unit
-.subckt trim_half pg vref drain nw vdd
-xtail tail pg vdd nw sg13_lv_pmos w=0.9u l=0.13u   $ half of a unit
-xinput drain vref tail nw sg13_lv_pmos w=0.6u l=0.13u $ half of a unit
+.subckt trim_phalf ps vref drain nw
+xinput drain vref ps nw sg13_lv_pmos w=1.76u l=0.13u  $ 0.4 of a unit, keeps the step across zero near one unit
+.ends
+
+.subckt trim_nunit ns vref drain vss
+xinput drain vref ns vss sg13_lv_nmos w=1.6u l=0.13u  $ 0.13 of the 12 um device, +15 reaches 17 mV at ss 0.65 V
+.ends
+
+.subckt trim_nhalf ns vref drain vss
+xinput drain vref ns vss sg13_lv_nmos w=0.64u l=0.13u $ 0.4 of a unit, as trim_phalf
 .ends
 
 * steering gate, low output turns a switch on
@@ -24,73 +31,96 @@ xnb mid b vss vss sg13_lv_nmos w=0.3u l=0.13u  $ as xna
 .ends
 
 .subckt trim_inv a y vdd vss
-xp y a vdd vdd sg13_lv_pmos w=0.3u l=0.13u     $ drives five NAND inputs, static code
+xp y a vdd vdd sg13_lv_pmos w=0.3u l=0.13u     $ static code, small for leakage
 xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u     $ as xp
 .ends
 
-.subckt trim_dac sb so pg nw vref sign m3 m2 m1 m0 cal en vdd vss
+.subckt trim_dac sb ps ns nw vref sign m3 m2 m1 m0 cal en enb vdd vss
 
 * complements
 xsignb sign signb vdd vss trim_inv
 xcalb cal calb vdd vss trim_inv
 
 * steering, one pair a bit
-xs3 m3 sign so3b vdd vss trim_nand
-xb3 m3 signb sb3b vdd vss trim_nand
-xs2 m2 sign so2b vdd vss trim_nand
-xb2 m2 signb sb2b vdd vss trim_nand
-xs1 m1 sign so1b vdd vss trim_nand
-xb1 m1 signb sb1b vdd vss trim_nand
-xs0 m0 sign so0b vdd vss trim_nand
-xb0 m0 signb sb0b vdd vss trim_nand
-xsh calb sign sohb vdd vss trim_nand
-xbh calb signb sbhb vdd vss trim_nand
+xs3 m3 sign sn3b vdd vss trim_nand
+xb3 m3 signb sp3b vdd vss trim_nand
+xs2 m2 sign sn2b vdd vss trim_nand
+xb2 m2 signb sp2b vdd vss trim_nand
+xs1 m1 sign sn1b vdd vss trim_nand
+xb1 m1 signb sp1b vdd vss trim_nand
+xs0 m0 sign sn0b vdd vss trim_nand
+xb0 m0 signb sp0b vdd vss trim_nand
+xsh calb sign snhb vdd vss trim_nand
+xbh calb signb sphb vdd vss trim_nand
 
-* weight 8
-xu3a pg vref d3 nw vdd trim_unit
-xu3b pg vref d3 nw vdd trim_unit
-xu3c pg vref d3 nw vdd trim_unit
-xu3d pg vref d3 nw vdd trim_unit
-xu3e pg vref d3 nw vdd trim_unit
-xu3f pg vref d3 nw vdd trim_unit
-xu3g pg vref d3 nw vdd trim_unit
-xu3h pg vref d3 nw vdd trim_unit
+* high gates for the sinking side's NMOS switches
+xi3 sn3b sn3 vdd vss trim_inv
+xi2 sn2b sn2 vdd vss trim_inv
+xi1 sn1b sn1 vdd vss trim_inv
+xi0 sn0b sn0 vdd vss trim_inv
+xih snhb snh vdd vss trim_inv
 
-* weight 4
-xu2a pg vref d2 nw vdd trim_unit
-xu2b pg vref d2 nw vdd trim_unit
-xu2c pg vref d2 nw vdd trim_unit
-xu2d pg vref d2 nw vdd trim_unit
+* sourcing fingers, weights 8, 4, 2, 1 and 0.4
+xp3a ps vref d3 nw trim_punit
+xp3b ps vref d3 nw trim_punit
+xp3c ps vref d3 nw trim_punit
+xp3d ps vref d3 nw trim_punit
+xp3e ps vref d3 nw trim_punit
+xp3f ps vref d3 nw trim_punit
+xp3g ps vref d3 nw trim_punit
+xp3h ps vref d3 nw trim_punit
+xp2a ps vref d2 nw trim_punit
+xp2b ps vref d2 nw trim_punit
+xp2c ps vref d2 nw trim_punit
+xp2d ps vref d2 nw trim_punit
+xp1a ps vref d1 nw trim_punit
+xp1b ps vref d1 nw trim_punit
+xp0a ps vref d0 nw trim_punit
+xph ps vref dh nw trim_phalf
 
-* weight 2
-xu1a pg vref d1 nw vdd trim_unit
-xu1b pg vref d1 nw vdd trim_unit
+* sinking fingers, weights 8, 4, 2, 1 and 0.4
+xn3a ns vref e3 vss trim_nunit
+xn3b ns vref e3 vss trim_nunit
+xn3c ns vref e3 vss trim_nunit
+xn3d ns vref e3 vss trim_nunit
+xn3e ns vref e3 vss trim_nunit
+xn3f ns vref e3 vss trim_nunit
+xn3g ns vref e3 vss trim_nunit
+xn3h ns vref e3 vss trim_nunit
+xn2a ns vref e2 vss trim_nunit
+xn2b ns vref e2 vss trim_nunit
+xn2c ns vref e2 vss trim_nunit
+xn2d ns vref e2 vss trim_nunit
+xn1a ns vref e1 vss trim_nunit
+xn1b ns vref e1 vss trim_nunit
+xn0a ns vref e0 vss trim_nunit
+xnh ns vref eh vss trim_nhalf
 
-* weight 1 and half
-xu0a pg vref d0 nw vdd trim_unit
-xuh pg vref dh nw vdd trim_half
-
-* switches
-* Each pair is sized for its bit's current with under 20 mV of drop at the fast corner. The half unit's pair is the
-* kit's minimum width.
-xso3 so so3b d3 nw sg13_lv_pmos w=1.5u l=0.13u    $ eight units, up to 120 uA at fast
-xsb3 sb sb3b d3 nw sg13_lv_pmos w=1.5u l=0.13u    $ as xso3
-xso2 so so2b d2 nw sg13_lv_pmos w=0.75u l=0.13u   $ four units
-xsb2 sb sb2b d2 nw sg13_lv_pmos w=0.75u l=0.13u   $ as xso2
-xso1 so so1b d1 nw sg13_lv_pmos w=0.4u l=0.13u    $ two units
-xsb1 sb sb1b d1 nw sg13_lv_pmos w=0.4u l=0.13u    $ as xso1
-xso0 so so0b d0 nw sg13_lv_pmos w=0.2u l=0.13u    $ one unit
-xsb0 sb sb0b d0 nw sg13_lv_pmos w=0.2u l=0.13u    $ as xso0
-xsoh so sohb dh nw sg13_lv_pmos w=0.15u l=0.13u   $ half unit
-xsbh sb sbhb dh nw sg13_lv_pmos w=0.15u l=0.13u   $ as xsoh
+* switches onto sb
+* Each scales with its bit's current. The NMOS switches of the one and half units are the kit's minimum width.
+xsp3 sb sp3b d3 nw sg13_lv_pmos w=3.6u l=0.13u    $ eight units
+xsp2 sb sp2b d2 nw sg13_lv_pmos w=1.8u l=0.13u    $ four units
+xsp1 sb sp1b d1 nw sg13_lv_pmos w=0.9u l=0.13u    $ two units
+xsp0 sb sp0b d0 nw sg13_lv_pmos w=0.45u l=0.13u    $ one unit
+xsph sb sphb dh nw sg13_lv_pmos w=0.22u l=0.13u   $ half unit
+xsn3 sb sn3 e3 vss sg13_lv_nmos w=0.8u l=0.13u    $ eight units, NMOS carries about twice the current a width
+xsn2 sb sn2 e2 vss sg13_lv_nmos w=0.4u l=0.13u    $ four units
+xsn1 sb sn1 e1 vss sg13_lv_nmos w=0.2u l=0.13u    $ two units
+xsn0 sb sn0 e0 vss sg13_lv_nmos w=0.15u l=0.13u   $ one unit, minimum width
+xsnh sb snh eh vss sg13_lv_nmos w=0.15u l=0.13u   $ half unit, minimum width
 
 * sleep pulls
-* In sleep pg turns the units' tails off, and a bit whose switches are off leaves its drain node and the units'
-* tail nodes between off devices, set only by femtoamperes of leakage. Each pull holds its node at vdd, where an
-* off bit's node sits awake, so that no junction of it in nw has to charge at wake. They sit in the logic well.
+* In sleep a bit whose switch is off leaves its drain node between off devices, set only by femtoamperes of
+* leakage. Each pull holds its node near where it sits awake (the sourcing side's near ps, the sinking side's
+* near ns), so that no junction has to charge at wake.
 xpd3 d3 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u    $ minimum, off awake, only holds the node against leakage
 xpd2 d2 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u    $ as xpd3
 xpd1 d1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u    $ as xpd3
 xpd0 d0 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u    $ as xpd3
 xpdh dh en vdd vdd sg13_lv_pmos w=0.3u l=0.13u    $ as xpd3
+xne3 e3 enb vss vss sg13_lv_nmos w=0.15u l=0.13u  $ minimum, off awake, as xpd3
+xne2 e2 enb vss vss sg13_lv_nmos w=0.15u l=0.13u  $ as xne3
+xne1 e1 enb vss vss sg13_lv_nmos w=0.15u l=0.13u  $ as xne3
+xne0 e0 enb vss vss sg13_lv_nmos w=0.15u l=0.13u  $ as xne3
+xneh eh enb vss vss sg13_lv_nmos w=0.15u l=0.13u  $ as xne3
 .ends

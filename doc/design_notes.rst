@@ -529,3 +529,66 @@ On transistors the first steps of sign 0 are 13 to 23% smaller than those of sig
 shrink towards full scale, so the shorter reach is 25.5, 14.0 and 32.5 mV at tt, slow and fast
 against 33.4, 17.6 and 46.1 mV for 15.5 model steps. The model's trim is linear, so the trim-range
 row on the model bench takes the reach from the transistors' trip points at codes +15 and -15.
+
+Trim DAC rebuilt for delay and range
+------------------------------------
+
+Two things of the trim DAC needed a new design. At ff, 85 C and vref 0.55 V the systematic offset is
++24 mV, and code -15 reached only -0.01 mV from vref, so no positive mismatch could be trimmed
+there. At slow the delay grew with a positive code, 0.840 ns at +0 and 0.894 ns at +15 on the
+schematic (1.107 ns at +15 on the extracted core), because each positive bit joined its unit drains
+to so. The attempts below were each run with the trim deck and the slice deck on the schematic
+(``signoff sim signoff/umbraslicer.toml trim --corner fast --at vref=0.55 --schematic``, and slice
+at slow, vref 0.6 V, -20 C). The trip points are from vref, and the 4.5 sigma that each end must
+pass is 11.1 mV at fast and 10.9 mV at slow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 34
+
+   * - DAC
+     - -15, ff 0.55 V (mV)
+     - +15, ss 0.65 V (mV)
+     - Step near zero, ff 0.6 V (mV)
+     - Slow delay at +0 / -15 / +15 (ns)
+   * - Units sourcing into so and sb, 1/20 copies (before)
+     - -0.01
+     -
+     -
+     - 0.840 / 0.844 / 0.894
+   * - Sourcing units into sb 1.6/20, sinking units from sb 2/20
+     - -7.7
+     - +18.8
+     - 4.4
+     - 0.846 / 0.857 / 0.953
+   * - As above, sourcing units 2.4/20
+     - -13.6
+     -
+     - 5.2
+     - not run, the sinking side was unchanged
+   * - Input fingers, PMOS 2.88 um and NMOS 1.2 um
+     - -8.0
+     - +10.1
+     - 4.6
+     - 0.806 / 0.845 / 0.851
+   * - Input fingers, PMOS 4 um and NMOS 1.6 um
+     - -10.8
+     - +13.9
+     - 5.7
+     - 0.805 / 0.860 / 0.867
+   * - Input fingers, PMOS 4.4 um and NMOS 1.6 um, half units 0.4 (taken)
+     - -11.6
+     - +13.8
+     - 5.0
+     - 0.804 / 0.866 / 0.867
+
+A current source that sinks from sb moves the tails' bias, because the self-bias loop must then make
+the PMOS tail carry the sunk current as well, and +15 cost 108 ps at slow. The DAC's units are now
+extra fingers of the input pair on the sb side, with their gates at vref and their sources on the
+tail nodes ps and ns, so a code moves current between the branches, draws no current of its own and
+puts nothing on so. The trip point moves less with each added finger, so the sourcing fingers are
+larger than the reach alone would suggest, and the half units are 0.4 of a unit to keep the step
+across zero near the first unit's step. The delay still moves by about 3 ps per mV of trip-point
+shift at slow, 62 ps from +0 to +15, which is the stage running away from its balance and not the
+DAC's load. That misses the aim of 30 ps from +0 to +15, and a smaller reach at slow would break the
+range row there (4.5 sigma less the -3.4 mV systematic offset at vref 0.65 V needs 14.3 mV).
