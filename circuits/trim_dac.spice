@@ -4,14 +4,14 @@
 * A unit is an extra finger of the stage's input pair on the sb side, with its gate at vref and its source on the
 * tail node, so the code moves current between the branches and leaves the tails' bias alone. A current source
 * sinking from sb shifted that bias and added 108 ps at code +15 at slow. The trip point moves less with each
-* added finger (at ff, 85 C and vref 0.55 V the first sourcing unit moves it 3.8 mV and the others 2.1 mV on
+* added finger (at ff, 85 C and vref 0.55 V the first sourcing unit moves it 4.3 mV and the others 2.3 mV on
 * average), and the sourcing side must reach 4.5 sigma plus the +24 mV systematic offset there.
 .subckt trim_punit ps vref drain nw
-xinput drain vref ps nw sg13_lv_pmos w=4.4u l=0.13u ng=2  $ 0.18 of the 24 um device, -15 reaches 35 mV at ff 0.55 V
+xinput drain vref ps nw sg13_lv_pmos w=3u l=0.13u ng=2    $ 1/8 of the 24 um device, -15 reaches 38 mV at ff 0.55 V
 .ends
 
 .subckt trim_phalf ps vref drain nw
-xinput drain vref ps nw sg13_lv_pmos w=1.76u l=0.13u  $ 0.4 of a unit, keeps the step across zero near one unit
+xinput drain vref ps nw sg13_lv_pmos w=1.2u l=0.13u  $ 0.4 of a unit, keeps the step across zero near one unit
 .ends
 
 .subckt trim_nunit ns vref drain vss
@@ -97,12 +97,14 @@ xn0a ns vref e0 vss trim_nunit
 xnh ns vref eh vss trim_nhalf
 
 * switches onto sb
-* Each scales with its bit's current. The NMOS switches of the one and half units are the kit's minimum width.
-xsp3 sb sp3b d3 nw sg13_lv_pmos w=3.6u l=0.13u    $ eight units
-xsp2 sb sp2b d2 nw sg13_lv_pmos w=1.8u l=0.13u    $ four units
-xsp1 sb sp1b d1 nw sg13_lv_pmos w=0.9u l=0.13u    $ two units
-xsp0 sb sp0b d0 nw sg13_lv_pmos w=0.45u l=0.13u    $ one unit
-xsph sb sphb dh nw sg13_lv_pmos w=0.22u l=0.13u   $ half unit
+* At ff and vref 0.55 V sb sits within about 0.2 V of ps, so the sourcing switches' drop takes the fingers out of
+* saturation at full scale: halving them cut the reach at -15 from 35 to 26 mV. They are twice the first size, and
+* the wide ones have sb on their inner stripes, because sb's capacitance costs phase margin in the self-bias loop.
+xsp3 sb sp3b d3 nw sg13_lv_pmos w=7.2u l=0.13u ng=4  $ eight units, sb on the inner stripes
+xsp2 sb sp2b d2 nw sg13_lv_pmos w=3.6u l=0.13u ng=2  $ four units, as xsp3
+xsp1 sb sp1b d1 nw sg13_lv_pmos w=1.8u l=0.13u ng=2  $ two units, as xsp3
+xsp0 sb sp0b d0 nw sg13_lv_pmos w=0.9u l=0.13u         $ one unit
+xsph sb sphb dh nw sg13_lv_pmos w=0.45u l=0.13u        $ half unit
 xsn3 sb sn3 e3 vss sg13_lv_nmos w=0.8u l=0.13u    $ eight units, NMOS carries about twice the current a width
 xsn2 sb sn2 e2 vss sg13_lv_nmos w=0.4u l=0.13u    $ four units
 xsn1 sb sn1 e1 vss sg13_lv_nmos w=0.2u l=0.13u    $ two units
@@ -110,17 +112,13 @@ xsn0 sb sn0 e0 vss sg13_lv_nmos w=0.15u l=0.13u   $ one unit, minimum width
 xsnh sb snh eh vss sg13_lv_nmos w=0.15u l=0.13u   $ half unit, minimum width
 
 * sleep pulls
-* In sleep a bit whose switch is off leaves its drain node between off devices, set only by femtoamperes of
-* leakage. Each pull holds its node near where it sits awake (the sourcing side's near ps, the sinking side's
-* near ns), so that no junction has to charge at wake.
+* In sleep a sourcing bit whose switch is off leaves its drain node between off devices, set only by femtoamperes
+* of leakage, and awake the node sits near ps, close to vdd. Each pull holds its node at vdd, so that no junction in
+* nw has to charge at wake. The sinking side has no pulls: a pull to vss would open a path from vdd through the
+* sourcing pulls, both input pairs and the fingers, all on in sleep with their gates at vref (234 uA at ff).
 xpd3 d3 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u    $ minimum, off awake, only holds the node against leakage
 xpd2 d2 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u    $ as xpd3
 xpd1 d1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u    $ as xpd3
 xpd0 d0 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u    $ as xpd3
 xpdh dh en vdd vdd sg13_lv_pmos w=0.3u l=0.13u    $ as xpd3
-xne3 e3 enb vss vss sg13_lv_nmos w=0.15u l=0.13u  $ minimum, off awake, as xpd3
-xne2 e2 enb vss vss sg13_lv_nmos w=0.15u l=0.13u  $ as xne3
-xne1 e1 enb vss vss sg13_lv_nmos w=0.15u l=0.13u  $ as xne3
-xne0 e0 enb vss vss sg13_lv_nmos w=0.15u l=0.13u  $ as xne3
-xneh eh enb vss vss sg13_lv_nmos w=0.15u l=0.13u  $ as xne3
 .ends

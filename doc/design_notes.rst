@@ -576,11 +576,26 @@ pass is 11.1 mV at fast and 10.9 mV at slow.
      - +13.9
      - 5.7
      - 0.805 / 0.860 / 0.867
-   * - Input fingers, PMOS 4.4 um and NMOS 1.6 um, half units 0.4 (taken)
+   * - Input fingers, PMOS 4.4 um and NMOS 1.6 um, half units 0.4
      - -11.6
      - +13.8
      - 5.0
      - 0.804 / 0.866 / 0.867
+   * - As above, sourcing switches halved
+     - -2.7
+     -
+     -
+     - not run
+   * - Input fingers, PMOS 3.6 um, sourcing switches doubled
+     - -16.4
+     - +13.8
+     - 6.4
+     - not run
+   * - Input fingers, PMOS 3 um, sourcing switches doubled (taken)
+     - -14.0
+     - +13.8
+     - 5.7
+     - see below
 
 A current source that sinks from sb moves the tails' bias, because the self-bias loop must then make
 the PMOS tail carry the sunk current as well, and +15 cost 108 ps at slow. The DAC's units are now
@@ -588,7 +603,33 @@ extra fingers of the input pair on the sb side, with their gates at vref and the
 tail nodes ps and ns, so a code moves current between the branches, draws no current of its own and
 puts nothing on so. The trip point moves less with each added finger, so the sourcing fingers are
 larger than the reach alone would suggest, and the half units are 0.4 of a unit to keep the step
-across zero near the first unit's step. The delay still moves by about 3 ps per mV of trip-point
+across zero near the first unit's step. At ff and vref 0.55 V sb sits within about 0.2 V of ps, so
+the drop across a sourcing switch takes its fingers out of saturation at full scale: halving the
+switches cut the reach at -15 from 35 to 26 mV, and doubling them let smaller fingers reach further
+with a smaller first step (the largest step of the trim, 5.7 mV at fast and vref 0.6 V). The delay still moves by about 3 ps per mV of trip-point
 shift at slow, 62 ps from +0 to +15, which is the stage running away from its balance and not the
 DAC's load. That misses the aim of 30 ps from +0 to +15, and a smaller reach at slow would break the
 range row there (4.5 sigma less the -3.4 mV systematic offset at vref 0.65 V needs 14.3 mV).
+
+Sinking pulls opened a path in sleep
+------------------------------------
+
+The first finger DAC kept a sleep pull on every drain node, to vdd on the sourcing side and to vss
+on the sinking side. The sleep deck at fast then drew 234 uA: the fingers' gates stay at vref in
+sleep, so vdd reached vss through a sourcing pull, its fingers, both input pairs, the sinking
+fingers and a sinking pull. The sinking side's drain nodes are in the substrate and follow ns
+through their fingers, so their pulls were removed, and the analog blocks draw 149 nA asleep at
+fast (schematic).
+
+Fingers on the tail nodes cost phase margin
+-------------------------------------------
+
+With the finger DAC the self-bias loop's phase margin at slow and vref 0.65 V fell to 44.8 degrees
+(stability deck, schematic), where the built receiver had at least 51.3 at slow. Runs with parts
+removed or added (the same deck at slow and 0.65 V) put the loss in the sinking fingers on ns (3
+degrees) and the switches' drains on sb (about 1 degree for each halving or doubling), and extra
+capacitance on sb made it worse (35.6 degrees with 4 um by 1 um of gate on sb). Slowing the ng path
+helped at 0.65 V and hurt at 0.55 V, where the pg path sets the crossover: with ng's switches at 0.5
+um the margin was 55.9 degrees at 0.65 V and 44.7 at 0.55 V, and halving both paths' switches gave
+no gain. ng's switches are now 1 um, half of pg's, and the wide sourcing switches put sb on their
+inner stripes. The least margin is then 48.3 degrees, at slow and vref 0.55 V (schematic).
