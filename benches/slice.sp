@@ -40,7 +40,8 @@ cload out 0 50f
 
 .control
 * code +0, data about vref
-tran 5p 32n
+* A 10 ps step gave the delays of a 5 ps step within 0.2 ps at slow, in half the time.
+tran 10p 32n
 meas tran tin_rise when v(pad)=v(vref) rise=4
 meas tran tout_rise when v(out)=$&half rise=4
 meas tran tin_fall when v(pad)=v(vref) fall=4
@@ -80,23 +81,23 @@ alter vsign dc = 0
 alter vm3 dc = $&level
 alter vmag dc = $&level
 alter voff dc = 0
-dc vpad $&sweeplow $&sweephigh 1m
+dc vpad $&sweeplow $&sweephigh 2m
 meas dc coarse_m15 when v(out)=$&half cross=1
 let finelow = coarse_m15 - 2m
 let finehigh = coarse_m15 + 2m
-dc vpad $&finelow $&finehigh 20u
+dc vpad $&finelow $&finehigh 50u
 meas dc trip_m15 when v(out)=$&half cross=1
 let shift = trip_m15 - vrefmid
 let offset = shift*1000
 echo "trip_m15_mv = $&offset"
 set trip = "$&trip_m15"
 alter voff dc = $&shift
-tran 5p 20n
+tran 10p 16n
 meas tran in_rise_m15 when v(pad)=$trip rise=3
 meas tran out_rise_m15 when v(out)=$&half rise=3
 meas tran in_fall_m15 when v(pad)=$trip fall=3
 meas tran out_fall_m15 when v(out)=$&half fall=3
-meas tran idd_m15 avg i(vdd) from=10n to=20n
+meas tran idd_m15 avg i(vdd) from=6n to=16n
 let delay = (out_rise_m15 - in_rise_m15 + out_fall_m15 - in_fall_m15)*1e9
 let idd = -idd_m15*1e6
 echo "delay_m15_ns = $&delay"
@@ -109,18 +110,18 @@ alter vsign dc = 0
 alter vm3 dc = 0
 alter vmag dc = $&level
 alter voff dc = 0
-dc vpad $&sweeplow $&sweephigh 1m
+dc vpad $&sweeplow $&sweephigh 2m
 meas dc coarse_m7 when v(out)=$&half cross=1
 let finelow = coarse_m7 - 2m
 let finehigh = coarse_m7 + 2m
-dc vpad $&finelow $&finehigh 20u
+dc vpad $&finelow $&finehigh 50u
 meas dc trip_m7 when v(out)=$&half cross=1
 let shift = trip_m7 - vrefmid
 let offset = shift*1000
 echo "trip_m7_mv = $&offset"
 set trip = "$&trip_m7"
 alter voff dc = $&shift
-tran 5p 20n
+tran 10p 16n
 meas tran in_rise_m7 when v(pad)=$trip rise=3
 meas tran out_rise_m7 when v(out)=$&half rise=3
 meas tran in_fall_m7 when v(pad)=$trip fall=3
@@ -134,18 +135,18 @@ alter vsign dc = $&level
 alter vm3 dc = 0
 alter vmag dc = 0
 alter voff dc = 0
-dc vpad $&sweeplow $&sweephigh 1m
+dc vpad $&sweeplow $&sweephigh 2m
 meas dc coarse_p0 when v(out)=$&half cross=1
 let finelow = coarse_p0 - 2m
 let finehigh = coarse_p0 + 2m
-dc vpad $&finelow $&finehigh 20u
+dc vpad $&finelow $&finehigh 50u
 meas dc trip_p0 when v(out)=$&half cross=1
 let shift = trip_p0 - vrefmid
 let offset = shift*1000
 echo "trip_p0_mv = $&offset"
 set trip = "$&trip_p0"
 alter voff dc = $&shift
-tran 5p 20n
+tran 10p 16n
 meas tran in_rise_p0 when v(pad)=$trip rise=3
 meas tran out_rise_p0 when v(out)=$&half rise=3
 meas tran in_fall_p0 when v(pad)=$trip fall=3
@@ -159,18 +160,18 @@ alter vsign dc = $&level
 alter vm3 dc = 0
 alter vmag dc = $&level
 alter voff dc = 0
-dc vpad $&sweeplow $&sweephigh 1m
+dc vpad $&sweeplow $&sweephigh 2m
 meas dc coarse_p7 when v(out)=$&half cross=1
 let finelow = coarse_p7 - 2m
 let finehigh = coarse_p7 + 2m
-dc vpad $&finelow $&finehigh 20u
+dc vpad $&finelow $&finehigh 50u
 meas dc trip_p7 when v(out)=$&half cross=1
 let shift = trip_p7 - vrefmid
 let offset = shift*1000
 echo "trip_p7_mv = $&offset"
 set trip = "$&trip_p7"
 alter voff dc = $&shift
-tran 5p 20n
+tran 10p 16n
 meas tran in_rise_p7 when v(pad)=$trip rise=3
 meas tran out_rise_p7 when v(out)=$&half rise=3
 meas tran in_fall_p7 when v(pad)=$trip fall=3
@@ -184,23 +185,23 @@ alter vsign dc = $&level
 alter vm3 dc = $&level
 alter vmag dc = $&level
 alter voff dc = 0
-dc vpad $&sweeplow $&sweephigh 1m
+dc vpad $&sweeplow $&sweephigh 2m
 meas dc coarse_p15 when v(out)=$&half cross=1
 let finelow = coarse_p15 - 2m
 let finehigh = coarse_p15 + 2m
-dc vpad $&finelow $&finehigh 20u
+dc vpad $&finelow $&finehigh 50u
 meas dc trip_p15 when v(out)=$&half cross=1
 let shift = trip_p15 - vrefmid
 let offset = shift*1000
 echo "trip_p15_mv = $&offset"
 set trip = "$&trip_p15"
 alter voff dc = $&shift
-tran 5p 20n
+tran 10p 16n
 meas tran in_rise_p15 when v(pad)=$trip rise=3
 meas tran out_rise_p15 when v(out)=$&half rise=3
 meas tran in_fall_p15 when v(pad)=$trip fall=3
 meas tran out_fall_p15 when v(out)=$&half fall=3
-meas tran idd_p15 avg i(vdd) from=10n to=20n
+meas tran idd_p15 avg i(vdd) from=6n to=16n
 let delay = (out_rise_p15 - in_rise_p15 + out_fall_p15 - in_fall_p15)*1e9
 let idd = -idd_p15*1e6
 echo "delay_p15_ns = $&delay"
