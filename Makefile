@@ -66,7 +66,7 @@ logic-build: $(LOGIC_DIR)/bench/Vumbraslicer_cal $(LOGIC_DIR)/reset_test.vvp
 # Each include names the command that wrote it on its second line.
 includes:
 	python3 scripts/prbs.py
-	python3 scripts/prbs.py --t-start-ns 300 --stop-ns 1887.5 --output benches/prbs7_calib.inc
+	python3 scripts/prbs.py --t-start-ns 300 --stop-ns 800 --output benches/prbs7_calib.inc
 
 # Main job, the receiver calibrating and slicing PRBS7 at the typical corner
 function: cosim
@@ -102,30 +102,33 @@ mismatch:
 
 # One mismatch sample of the calib bench
 # signoff runs the nominal deck, which then gets the kit's mismatch sections
-# and the sample's seed, as signoff gives them to a sample, and runs again
-# with the first-bit measurement after it.
+# and the sample's seed, as signoff gives them to a sample, and runs again.
 CORNER           ?= slow
+VREF             ?= 0.6
 CALIB_SAMPLE_DIR ?= build/calib_sample
-SAMPLE_DIR       := $(CALIB_SAMPLE_DIR)/$(CORNER)
+SAMPLE_RUN       := $(CORNER)_vref_$(VREF)
+SAMPLE_DIR       := $(CALIB_SAMPLE_DIR)/$(SAMPLE_RUN)
 
 calib-sample: cosim
 	@test -n "$(SAMPLE)" || { echo "calib-sample: give SAMPLE=N, the sample's seed"; exit 1; }
-	@echo "calib-sample: nominal calib at $(CORNER)"
+	@echo "calib-sample: nominal calib at $(CORNER), vref $(VREF) V"
 	@mkdir -p $(dir $(SAMPLE_DIR))
-	@signoff sim $(MISMATCH_CONFIG) calib --corner $(CORNER) --samples 0 --out $(SAMPLE_DIR) -j 1 \
+	@signoff sim $(MISMATCH_CONFIG) calib --corner $(CORNER) --at vref=$(VREF) --samples 0 --out $(SAMPLE_DIR) -j 1 \
 		> $(SAMPLE_DIR).log 2>&1 || { tail -20 $(SAMPLE_DIR).log; exit 1; }
+	@test -f $(SAMPLE_DIR)/spec/calib/$(SAMPLE_RUN)/run.sp \
+		|| { echo "calib-sample: no run $(SAMPLE_RUN) in $(SAMPLE_DIR)/spec/calib"; exit 1; }
 	@rm -rf $(SAMPLE_DIR)/sample_$(SAMPLE)
 	@mkdir -p $(SAMPLE_DIR)/sample_$(SAMPLE)
-	@cp $(SAMPLE_DIR)/spec/calib/$(CORNER)_vref_0.6/cells.spice $(SAMPLE_DIR)/sample_$(SAMPLE)/
-	@python3 scripts/mismatch.py sample --deck $(SAMPLE_DIR)/spec/calib/$(CORNER)_vref_0.6/run.sp \
+	@cp $(SAMPLE_DIR)/spec/calib/$(SAMPLE_RUN)/cells.spice $(SAMPLE_DIR)/sample_$(SAMPLE)/
+	@python3 scripts/mismatch.py sample --deck $(SAMPLE_DIR)/spec/calib/$(SAMPLE_RUN)/run.sp \
 		--seed $(SAMPLE) --output $(SAMPLE_DIR)/sample_$(SAMPLE)/run.sp
-	@echo "calib-sample: sample $(SAMPLE) of calib at $(CORNER)"
+	@echo "calib-sample: sample $(SAMPLE) of calib at $(CORNER), vref $(VREF) V"
 	@cd $(SAMPLE_DIR)/sample_$(SAMPLE) && SPICE_USERINIT_DIR=$(abspath $(SAMPLE_DIR))/spice \
 		ngspice -b run.sp > run.log 2>&1 || { tail -30 run.log; exit 1; }
 	@grep -E '^(offset_|code_after|pad_charge|inp_excursion)' $(SAMPLE_DIR)/sample_$(SAMPLE)/run.log
-	@SIGNOFF_DIR=$(SAMPLE_DIR)/sample_$(SAMPLE) \
-		SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $(SAMPLE_DIR)/sample_$(SAMPLE)/run.sp | head -1) \
-		python3 scripts/first_bit.py --t-start-ns 300 --stop-ns 1887.5
+	@grep -q -E '^offset_after_mv = [-+0-9.]' $(SAMPLE_DIR)/sample_$(SAMPLE)/run.log \
+		&& grep -q -E '^code_after = [-+0-9.]' $(SAMPLE_DIR)/sample_$(SAMPLE)/run.log \
+		|| { echo "calib-sample: no offset or code after trim in $(SAMPLE_DIR)/sample_$(SAMPLE)/run.log"; exit 1; }
 
 # Calibration yield on the model
 # The model bench runs first at each corner, and the yield reads the model's

@@ -20,18 +20,21 @@ vddl vddl 0 {vdd}
 vvref vrefsrc 0 {vref}
 rvref vrefsrc vref 50
 
-* pad is PRBS7 from 300 ns plus slow triangles before and after it
+* pad is PRBS7 from 300 ns to 800 ns, through the calibration, plus slow triangles before and after it
 * The data source holds vref+0.15 V outside its record, so the triangles are offset by -0.15 V.
 vramp padmid padsrc pwl(0 -0.19 20n -0.19 80n -0.11 140n -0.19 200n -0.11 260n -0.19 290n -0.19 295n 0
-+ 1890n 0 1895n -0.19 1955n -0.11 2015n -0.19)
++ 805n 0 810n -0.19 870n -0.11 930n -0.19)
 rpad padmid pad 50
 
 * reset, enable, request, clock and code select
 * en wakes at 5 ns with the stored code, sleeps at 270 ns, and wakes again 1 ns after the clock edge at 350 ns
+* The search is clocked at 50 MHz, not the part's 20 MHz, and the clock runs only from 310 ns to
+* 820 ns, because every clock edge costs many time steps. At slow, out crosses 13.2 ns after the pad
+* steps from 20 mV beyond the trip point to 0.03 mV past it, inside the 20 ns cycle.
 vrst rstsrc 0 pwl(0 0 2n 0 2.1n {vdd})
 ven ensrc 0 pwl(0 0 5n 0 5.1n {vdd} 270n {vdd} 270.1n 0 351n 0 351.1n {vdd})
 vreq reqsrc 0 pwl(0 0 280n 0 280.1n {vdd})
-vclk clksrc 0 pulse(0 {vdd} 0 0.1n 0.1n 24.9n 50n)
+vclk clksrc 0 pulse(0 {vdd} 310n 0.1n 0.1n 9.9n 20n 26)
 xbclk clk clksrc vddl 0 sg13g2_buf_1
 vsel selsrc 0 pwl(0 {vdd} 275n {vdd} 275.1n 0)
 vsign signsrc 0 pwl(0 {vdd} 140n {vdd} 140.1n 0)
@@ -50,19 +53,21 @@ xsel1 trim1 logic1 benchmag sel vddl 0 sg13g2_mux2_1
 xsel0 trim0 logic0 benchmag sel vddl 0 sg13g2_mux2_1
 
 .control
-* print records with 12 digits, so that close time points stay apart
+* print figures with 12 digits
 set numdgt=12
-tran 50p 2020n
+
+* run with steps of up to 1 ns
+* At slow the trip points moved by under 0.001 mV against the default 50 ps limit.
+tran 50p 930n 0 1n
 let half = level/2
-wrdata calib.dat v(out) v(ready) v(en)
 
 * trip points, the mean of a rising and a falling crossing
 meas tran up0 when v(out)=$&half rise=1 from=20n to=80n
 meas tran down0 when v(out)=$&half fall=1 from=80n to=140n
 meas tran upm0 when v(out)=$&half rise=1 from=140n to=200n
 meas tran downm0 when v(out)=$&half fall=1 from=200n to=260n
-meas tran upcal when v(out)=$&half rise=1 from=1895n to=1955n
-meas tran downcal when v(out)=$&half fall=1 from=1955n to=2015n
+meas tran upcal when v(out)=$&half rise=1 from=810n to=870n
+meas tran downcal when v(out)=$&half fall=1 from=870n to=930n
 meas tran pup0 find v(pad) at=up0
 meas tran pdown0 find v(pad) at=down0
 meas tran pupm0 find v(pad) at=upm0
@@ -82,6 +87,7 @@ meas tran tcal when v(en)=$&half rise=2
 meas tran tready when v(ready)=$&half rise=1 from=300n
 meas tran qpad integ i(vramp) from=tcal to=tready
 let charge = abs(qpad)*1e15
+* This figure moves with the time step, because ready rises during a data edge.
 echo "pad_charge_fc = $&charge"
 
 * inp held at vref while calibrating
@@ -110,11 +116,11 @@ meas tran calmax max v(cal) from=300n to=350n
 echo "cal_asleep_v = $&calmax"
 
 * stored code after calibration
-meas tran code4 find v(trim4) at=1880n
-meas tran code3 find v(trim3) at=1880n
-meas tran code2 find v(trim2) at=1880n
-meas tran code1 find v(trim1) at=1880n
-meas tran code0 find v(trim0) at=1880n
+meas tran code4 find v(trim4) at=805n
+meas tran code3 find v(trim3) at=805n
+meas tran code2 find v(trim2) at=805n
+meas tran code1 find v(trim1) at=805n
+meas tran code0 find v(trim0) at=805n
 let magnitude = 8*(code3 gt half) + 4*(code2 gt half) + 2*(code1 gt half) + (code0 gt half)
 let sign = 2*(code4 gt half) - 1
 let code = sign*magnitude

@@ -475,16 +475,80 @@ Hold repair at the fast corner stops once the slack reaches HOLD_SLACK_MARGIN, s
 slack there ends at 0.20 ns, the margin itself, with 16 delay cells inserted. Setup slack is 18.2 ns
 at slow and 19.2 ns at fast.
 
-Longer time step in the calib deck not taken
---------------------------------------------
+Calib deck on a faster clock
+----------------------------
 
-To shorten CI, the calib deck's transient was run with a 100 ps step in place of 50 ps, at tt alone
-and at slow with its eight mismatch samples (``signoff sim signoff/umbraslicer.toml calib --corner
-slow`` on a scratch copy). The run took about 20% less time, and the offsets, the first bit and the
-data gate's drive moved by under 0.03 mV, 0.1 ns and 0.1 mV. The charge drawn from the pad at slow
-went from 0.145 to 0.275 fC, so that figure, which integrates the pad current between enable and
-ready, depends on the time step and is an estimate at 50 ps as well. The 50 ps step stays, and the
-charge is reported only.
+The calib deck ran a 2 us transient at a 50 ps step, about 280 CPU seconds a run and most of the
+CI's time. An earlier try with a 100 ps step saved only 20%, and showed that the charge drawn from
+the pad depends on the time step. Clock edges turned out to be the main cost: at slow the first
+270 ns of the deck took 24.6 s with the clock running and 6.4 s without it. The search now runs on
+a 50 MHz clock that runs only from 310 ns to 820 ns, the PRBS7 data covers the wake and the
+calibration only (the data gate's rows need its edges), the time step may grow to 1 ns, and the
+record ends 140 ns after ready. First bit, which needs the part's 20 MHz clock, is measured in the
+function bench. At slow the stage resolves a 0.03 mV overdrive in 13.2 ns of the 20 ns cycle, where
+100 MHz would leave about 0.1 mV unresolved. The offset after trim agrees with the 20 MHz deck:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 18 18 14 12 12
+
+   * - Corner
+     - Sample
+     - 20 MHz (mV)
+     - 50 MHz (mV)
+     - Code
+     - 20 MHz CPU (s)
+     - 50 MHz CPU (s)
+   * - tt
+     - nominal
+     - 0.35075
+     - 0.35170
+     - -2
+     - 277.0
+     - 56.8
+   * - slow
+     - nominal
+     - 0.24195
+     - 0.24195
+     - 0
+     - 288.6
+     - 60.4
+   * - fast
+     - nominal
+     - 0.35340
+     - 0.35245
+     - -6
+     - 274.2
+     - 50.0
+   * - tt
+     - 111
+     - 0.87525
+     - 0.87320
+     - -2
+     - 262.8
+     - 51.7
+   * - slow
+     - 111
+     - 0.21610
+     - 0.21760
+     - +3
+     - 298.8
+     - 54.8
+   * - fast
+     - 247
+     - 0.66190
+     - 0.66240
+     - -6
+     - 292.1
+     - 57.3
+
+Both decks ran on the schematic of the receiver before the trim DAC was rebuilt (note "Trim DAC
+rebuilt for delay and range", above), with ``signoff sim CONFIG calib --corner C --at vref=0.6
+--schematic --samples 0`` on a copy of the configuration that named each deck, and the samples as
+``make calib-sample`` runs them. The CPU times were taken on a shared machine and vary by about
+15%. On the extracted core the slow run took 84.5 s. The charge drawn from the pad between enable
+and ready moved from 0.05 to 0.48 fC to 1.2 to 3.7 fC, because ready rises during a data edge and the
+integral's end then depends on the time step, so it is reported only.
 
 Model's operating point at zero supply
 --------------------------------------

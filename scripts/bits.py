@@ -286,30 +286,35 @@ def setup(args, record):
     return path, vdd, timing
 
 
-def post(figure, description, record, measure):
-    """Run a post script: read the record, measure it and print one figure.
+def post(description, record, figures):
+    """Run a post script: read the record, measure it and print its figures.
 
-    measure(time, traces, vdd, timing, report) returns the value as it is to
-    be printed. A NoCorrectRun prints the figure as failed, so the bench's
-    other figures are kept.
+    figures maps each figure's name to measure(time, traces, vdd, timing,
+    report), which returns the value as it is to be printed. Every figure is
+    measured before any is printed, so an error prints nothing. A
+    NoCorrectRun prints that figure as failed and keeps the others.
     """
     args = options(description, record).parse_args()
+    name = Path(sys.argv[0]).stem
 
     def report(line):
-        print(f"{figure}: {line}", file=sys.stderr)
+        print(f"{name}: {line}", file=sys.stderr)
 
     try:
         path, vdd, timing = setup(args, record)
         report(f"reading {path} at vdd {vdd} V")
         time, traces = read_wrdata(path)
-        value = measure(time, traces, vdd, timing, report)
-    except NoCorrectRun as error:
-        report(f"no correct run: {error}")
-        print(f"{figure} = failed")
-        return 0
+        values = {}
+        for figure, measure in figures.items():
+            try:
+                values[figure] = measure(time, traces, vdd, timing, report)
+            except NoCorrectRun as error:
+                report(f"{figure}: no correct run: {error}")
+                values[figure] = "failed"
     except Exception as error:
         report(f"error: {error}")
         return 1
 
-    print(f"{figure} = {value}")
+    for figure, value in values.items():
+        print(f"{figure} = {value}")
     return 0

@@ -301,41 +301,88 @@ def test_missing_record(tmp_path):
         bits.read_wrdata(tmp_path / "function.dat")
 
 
-def test_post_scripts(tmp_path):
-    time, out, ready, en = record(flips=(FIRST + 100,))
-    write(tmp_path / "function.dat", time, out, ready, en)
-    write(tmp_path / "calib.dat", time, out, ready, en)
+def earlier_wake(time):
+    """en of a stored-code wake from 2 ns to 5 ns, then the calibrating wake."""
+    return step(time, 2 * NS) + step(time, 5 * NS, high_before=True) - VDD + step(time, EN_RISE)
 
+
+def printed(stdout):
+    """Return the figures of a post script's output, in order, as name and text."""
+    lines = stdout.splitlines()
+    assert stdout.endswith("\n") and all(line.count(" = ") == 1 for line in lines), stdout
+    return [tuple(line.split(" = ")) for line in lines]
+
+
+def test_post_script(tmp_path):
+    # one wrong bit in the window, after an earlier wake
+    time, out, ready, en = record(flips=(FIRST + 100,), en=earlier_wake)
+    write(tmp_path / "function.dat", time, out, ready, en)
     result = run("bits_ok.py", tmp_path)
     print(result.stderr)
     assert result.returncode == 0
-    assert result.stdout == "bits_ok = 126\n"
+    expected = FIRST_BIT + 101 * 2.5 * NS
+    (count_name, count), (first_name, first) = printed(result.stdout)
+    assert (count_name, count, first_name) == ("bits_ok", "126", "first_bit_us")
+    assert float(first) == pytest.approx(expected * 1e6, abs=1e-4)
 
-    result = run("first_bit.py", tmp_path)
+
+def test_post_script_options(tmp_path):
+    # a 5 ns UI from 30 ns, read from a named record at a named supply
+    shift = 20 * NS
+    time, out, ready, en = record(ui=5 * NS)
+    path = write(tmp_path / "slow.dat", time + shift, out, ready, en)
+    result = run("bits_ok.py", None, None, "--record", str(path), "--vdd", "1.2",
+                 "--t-start-ns", "30", "--ui-ns", "5")
     print(result.stderr)
     assert result.returncode == 0
-    expected = FIRST_BIT + 101 * 2.5 * NS
-    assert result.stdout == f"first_bit_us = {expected * 1e6:.4f}\n"
+    expected = (10 + 5 * 218 + 0.25 + 2.5) * NS - EN_RISE
+    (count_name, count), (first_name, first) = printed(result.stdout)
+    assert (count_name, count, first_name) == ("bits_ok", "127", "first_bit_us")
+    assert float(first) == pytest.approx(expected * 1e6, abs=1e-4)
 
 
 def test_post_script_no_correct_run(tmp_path):
     # an inverted out reads well and is never right
     time, out, ready, en = record(invert=True)
-    write(tmp_path / "calib.dat", time, out, ready, en)
-    result = run("first_bit.py", tmp_path)
+    write(tmp_path / "function.dat", time, out, ready, en)
+    result = run("bits_ok.py", tmp_path)
+    print(result.stderr)
     assert result.returncode == 0
-    assert result.stdout == "first_bit_us = failed\n"
+    assert result.stdout == "bits_ok = 0\nfirst_bit_us = failed\n"
+
+    # an error near the end spares the window and fails only the first bit
+    last = int((STOP - 11.5 * NS) / (2.5 * NS))
+    time, out, ready, en = record(flips=(last - 10,))
+    write(tmp_path / "function.dat", time, out, ready, en)
+    result = run("bits_ok.py", tmp_path)
+    print(result.stderr)
+    assert result.returncode == 0
+    assert result.stdout == "bits_ok = 127\nfirst_bit_us = failed\n"
 
 
-def test_post_scripts_fail(tmp_path):
+def test_post_script_fails(tmp_path):
     # no record
-    for script in ("bits_ok.py", "first_bit.py"):
-        result = run(script, tmp_path)
+    result = run("bits_ok.py", tmp_path)
+    print(result.stderr)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "cannot read" in result.stderr
+
+    # garbled or cut records
+    time, out, ready, en = record()
+    keep = time < (READY_RISE + 100 * 2.5 * NS)
+    short = tmp_path / "short"
+    short.mkdir()
+    write(short / "function.dat", time[keep], out[keep], ready[keep], en[keep])
+    for case in ("garbled", "truncated", "empty"):
+        folder = tmp_path / case
+        folder.mkdir()
+        (folder / "function.dat").write_text(BAD_RECORDS[case])
+    for folder in ("short", "garbled", "truncated", "empty"):
+        result = run("bits_ok.py", tmp_path / folder)
+        print(result.stderr)
         assert result.returncode != 0 and result.stdout == ""
-        assert "cannot read" in result.stderr
 
     # no supply or folder
-    time, out, ready, en = record()
     write(tmp_path / "function.dat", time, out, ready, en)
     for env_dir, vdd in ((tmp_path, None), (None, "1.2"), (tmp_path, "high")):
         result = run("bits_ok.py", env_dir, vdd)
