@@ -547,7 +547,7 @@ rebuilt for delay and range", above), with ``signoff sim CONFIG calib --corner C
 --schematic --samples 0`` on a copy of the configuration that named each deck, and the samples as
 ``make calib-sample`` runs them. The CPU times were taken on a shared machine and vary by about
 15%. On the extracted core the slow run took 84.5 s. The charge drawn from the pad between enable
-and ready moved from 0.05 to 0.48 fC to 1.2 to 3.7 fC, because ready rises during a data edge and the
+and ready moved from between 0.05 and 0.48 fC to between 1.2 and 3.7 fC, because ready rises during a data edge and the
 integral's end then depends on the time step, so it is reported only.
 
 Model's operating point at zero supply
