@@ -10,11 +10,11 @@ xtailn ns ng vss vss sg13_lv_nmos w=48u l=0.13u ng=24  $ NMOS side sets the slow
 
 * bias branch, drain sb
 xbiasp sb inm ps nw sg13_lv_pmos w=24u l=0.13u ng=12  $ wide and short for the slow corner, forward biased through nw
-xbiasn sb inm ns vss sg13_lv_nmos w=12u l=0.13u ng=6   $ 4.4 mV pair sigma from 3.9 mV um, twice the first cut for speed
+xbiasn sb inm ns vss sg13_lv_nmos w=12u l=0.13u ng=8   $ 4.4 mV pair sigma from 3.9 mV um, twice the first cut for speed
 
 * signal branch, drain so
 xsigp so inp ps nw sg13_lv_pmos w=24u l=0.13u ng=12   $ matches xbiasp
-xsign so inp ns vss sg13_lv_nmos w=12u l=0.13u ng=6    $ matches xbiasn
+xsign so inp ns vss sg13_lv_nmos w=12u l=0.13u ng=8    $ matches xbiasn
 
 * self-bias switches
 * These carry no DC current. They only charge the tail gates, so 2 um gives an RC of about 50 ps.

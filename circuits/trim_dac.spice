@@ -15,7 +15,7 @@ xinput drain vref ps nw sg13_lv_pmos w=1.2u l=0.13u  $ 0.4 of a unit, keeps the 
 .ends
 
 .subckt trim_nunit ns vref drain vss
-xinput drain vref ns vss sg13_lv_nmos w=1.6u l=0.13u  $ 0.13 of the 12 um device, +15 reaches 17 mV at ss 0.65 V
+xinput drain vref ns vss sg13_lv_nmos w=1.6u l=0.13u ng=2 $ 0.13 of the 12 um device, +15 reaches 17 mV at ss 0.65 V
 .ends
 
 .subckt trim_nhalf ns vref drain vss

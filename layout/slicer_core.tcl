@@ -5,21 +5,29 @@ array set size {
     tailp       {pmos 2.0 36}
     tailn       {nmos 2.0 24}
     pairp       {pmos 2.0 6}
-    pairn       {nmos 2.0 3}
-    tgn         {nmos 2.0 1}
-    tgp         {pmos 2.0 1}
+    pairn       {nmos 1.5 4}
+    tgpn        {nmos 2.0 1}
+    tgpp        {pmos 2.0 1}
+    tgnn        {nmos 1.0 1}
+    tgnp        {pmos 1.0 1}
     pullp       {pmos 0.5 1}
     pulln       {nmos 0.5 1}
     clamp       {pmos 0.3 1}
-    unit_tail   {pmos 1.8 1}
-    unit_input  {pmos 1.2 1}
-    half_tail   {pmos 0.9 1}
-    half_input  {pmos 0.6 1}
-    switch3     {pmos 1.5 1}
-    switch2     {pmos 0.75 1}
-    switch1     {pmos 0.4 1}
-    switch0     {pmos 0.2 1}
-    switchh     {pmos 0.15 1}
+    punit       {pmos 1.5 2}
+    phalf       {pmos 1.2 1}
+    nunit       {nmos 0.8 2}
+    nhalf       {nmos 0.64 1}
+    pswitch3    {pmos 1.8 4}
+    pswitch2    {pmos 1.8 2}
+    pswitch1    {pmos 0.9 2}
+    pswitch0    {pmos 0.9 1}
+    pswitchh    {pmos 0.45 1}
+    nswitch3    {nmos 0.8 1}
+    nswitch2    {nmos 0.4 1}
+    nswitch1    {nmos 0.2 1}
+    nswitch0    {nmos 0.15 1}
+    nswitchh    {nmos 0.15 1}
+    dpull       {pmos 0.3 1}
     gatep       {pmos 0.3 1}
     gaten       {nmos 0.3 1}
 }
@@ -34,7 +42,7 @@ set via_end 0.145
 set row_left 1.6
 set tie_x 0.6
 
-# Each entry of a row is {size name gate {nets of the stripes, left to right}}.
+# Each entry of a row is {size name gate {nets of the stripes, left to right}}, or {space width}.
 # A stripe net written *NAME is joined on Metal1 to the stripe written ~NAME, and neither gets a stub.
 
 proc alternate {first second fingers} {
@@ -47,84 +55,116 @@ proc alternate {first second fingers} {
 
 proc fingers {key} { lindex $::size($key) 2 }
 
+# trim fingers in one array a side, a unit being two fingers about its own drain stripe, interleaved
+# about the weight-1 unit
+set sourcing {3 2 3 1 3 2 3 0 3 2 3 1 3 2 3}
+set sinking {3 2 3 1 3 2 3 0 3 2 3 1 3 2 3}
+proc trim_array {unit slots source prefix} {
+    lassign $::size($unit) type width count
+    if {$count != 2} { error "slicer_core: $unit must be drawn as two fingers" }
+    set ::size(${unit}s) [list $type $width [expr {2 * [llength $slots]}]]
+    set nets [list $source]
+    foreach bit $slots { lappend nets $prefix$bit $source }
+    return $nets
+}
+set size(pdummy) [list pmos [lindex $size(punit) 1] 1]
+set size(ndummy) [list nmos [lindex $size(nunit) 1] 1]
+
 # logic nmos row, in the substrate, with the self-bias switches and pull first
+# Each inverter of the sinking side sits after its NAND.
 set row_ln {}
-lappend row_ln [list tgn xtgnn en {sbt ng}]
-lappend row_ln [list tgn xtgpn en {sbt pg}]
+lappend row_ln [list tgnn xtgnn en {sbt ng}]
+lappend row_ln [list tgpn xtgpn en {sbt pg}]
 lappend row_ln [list pulln xpulln enb {ng vss}]
 lappend row_ln [list gaten xsignb_n sign {signb vss}]
 lappend row_ln [list gaten xcalb_n cal {calb vss}]
 set nands {
-    xs3 m3 sign so3b   xb3 m3 signb sb3b   xs2 m2 sign so2b   xb2 m2 signb sb2b
-    xs1 m1 sign so1b   xb1 m1 signb sb1b   xs0 m0 sign so0b   xb0 m0 signb sb0b
-    xsh calb sign sohb xbh calb signb sbhb
+    xs3 m3 sign sn3b   xb3 m3 signb sp3b   xs2 m2 sign sn2b   xb2 m2 signb sp2b
+    xs1 m1 sign sn1b   xb1 m1 signb sp1b   xs0 m0 sign sn0b   xb0 m0 signb sp0b
+    xsh calb sign snhb xbh calb signb sphb
+}
+proc inverter_of {gate y} {
+    if {[string index $gate 1] ne "s"} { return "" }
+    list xi[string index $gate 2] [string range $y 0 end-1]
 }
 foreach {gate a b y} $nands {
     lappend row_ln [list gaten ${gate}_na $a [list $y *${gate}_mid]]
     lappend row_ln [list gaten ${gate}_nb $b [list ~${gate}_mid vss]]
+    lassign [inverter_of $gate $y] inverter output
+    if {$inverter ne ""} {
+        lappend row_ln [list gaten ${inverter}_n $y [list $output vss]]
+    }
 }
 
-# logic pmos row with its well at vdd, with the self-bias switches and pull first, the DAC's sleep pulls last
-# (the clamp is placed later)
+# logic pmos row with its well at vdd, with the self-bias switches and pull first
 set row_lp {}
-lappend row_lp [list tgp xtgnp enb {sbt ng}]
-lappend row_lp [list tgp xtgpp enb {sbt pg}]
+lappend row_lp [list tgnp xtgnp enb {sbt ng}]
+lappend row_lp [list tgpp xtgpp enb {sbt pg}]
 lappend row_lp [list pullp xpullp en {pg vdd}]
 lappend row_lp [list gatep xsignb_p sign {signb vdd}]
 lappend row_lp [list gatep xcalb_p cal {calb vdd}]
 foreach {gate a b y} $nands {
     lappend row_lp [list gatep ${gate}_pa $a [list vdd $y]]
     lappend row_lp [list gatep ${gate}_pb $b [list $y vdd]]
-}
-foreach bit {3 2 1 0 h} {
-    lappend row_lp [list gatep xpd$bit en [list d$bit vdd]]
-}
-
-# stage nmos row, in the substrate: tail, then the pair as ABBA
-set row_n {}
-lappend row_n [list tailn xtailn ng [alternate ns vss [fingers tailn]]]
-foreach {device gate drain} {xbiasn_a inm sb xsign_a inp so xsign_b inp so xbiasn_b inm sb} {
-    lappend row_n [list pairn $device $gate [alternate $drain ns [fingers pairn]]]
-}
-
-# stage pmos row, in nw: DAC switches with those on so next to the pair, the pair as ABBA, then the tail
-set row_p {}
-foreach {device bit} {xsb3 3 xsb2 2 xsb1 1 xsb0 0 xsbh h xsoh h xso0 0 xso1 1 xso2 2 xso3 3} {
-    set output [expr {[string index $device 2] eq "o" ? "so" : "sb"}]
-    lappend row_p [list switch$bit $device ${output}${bit}b [list $output d$bit]]
-}
-foreach {device gate drain} {xbiasp_a inm sb xsigp_a inp so xsigp_b inp so xbiasp_b inm sb} {
-    lappend row_p [list pairp $device $gate [alternate $drain ps [fingers pairp]]]
-}
-lappend row_p [list tailp xtailp pg [alternate ps vdd [fingers tailp]]]
-
-# dac row, in nw: units interdigitated about the weight-1 unit, dummies at the ends
-set row_d {}
-set slot 0
-foreach bit {dummy h 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 dummy} {
-    incr slot
-    if {$bit eq "dummy"} {
-        lappend row_d [list unit_tail xdummy${slot}_tail vdd {vdd vdd}]
-        lappend row_d [list unit_input xdummy${slot}_input vdd {vdd vdd}]
-    } elseif {$bit eq "h"} {
-        lappend row_d [list half_tail xuh_tail pg [list vdd *t$slot]]
-        lappend row_d [list half_input xuh_input vref [list ~t$slot dh]]
-    } else {
-        lappend row_d [list unit_tail xu${slot}_tail pg [list vdd *t$slot]]
-        lappend row_d [list unit_input xu${slot}_input vref [list ~t$slot d$bit]]
+    lassign [inverter_of $gate $y] inverter output
+    if {$inverter ne ""} {
+        lappend row_lp [list gatep ${inverter}_p $y [list $output vdd]]
     }
 }
 
+# stage nmos row, in the substrate: the sinking side's switches, its fingers between dummies, then the
+# pair as ABBA and the tail
+set row_n {}
+foreach bit {3 2 1 0 h} {
+    lappend row_n [list nswitch$bit xsn$bit sn$bit [list sb e$bit]]
+}
+lappend row_n [list ndummy xdummy_nl vss {vss vss}]
+lappend row_n [list nhalf xnh vref {eh ns}]
+lappend row_n [list nunits xnunits vref [trim_array nunit $sinking ns e]]
+lappend row_n [list ndummy xdummy_nr vss {vss vss}]
+foreach {device gate drain} {xbiasn_a inm sb xsign_a inp so xsign_b inp so xbiasn_b inm sb} {
+    lappend row_n [list pairn $device $gate [alternate ns $drain [fingers pairn]]]
+}
+lappend row_n [list tailn xtailn ng [alternate ns vss [fingers tailn]]]
+
+# stage pmos row, in nw: the sourcing side's switches, its fingers between dummies, then the pair as ABBA
+# and the tail
+# The dummies are tied to nw, which keeps their junctions unbiased.
+# The wide switches have sb on their inner stripes.
+set row_p {}
+foreach bit {3 2 1 0 h} {
+    lappend row_p [list pswitch$bit xsp$bit sp${bit}b [alternate d$bit sb [fingers pswitch$bit]]]
+}
+lappend row_p [list pdummy xdummy_pl nw {nw nw}]
+lappend row_p [list phalf xph vref {dh ps}]
+lappend row_p [list punits xpunits vref [trim_array punit $sourcing ps d]]
+lappend row_p [list pdummy xdummy_pr nw {nw nw}]
+foreach {device gate drain} {xbiasp_a inm sb xsigp_a inp so xsigp_b inp so xbiasp_b inm sb} {
+    lappend row_p [list pairp $device $gate [alternate ps $drain [fingers pairp]]]
+}
+lappend row_p [list tailp xtailp pg [alternate ps vdd [fingers tailp]]]
+
+# middle row, in a well at vdd between the stage rows: the sourcing side's sleep pulls, and the clamp
+# (placed later)
+set row_middle {}
+foreach bit {3 2 1 0 h} {
+    lappend row_middle [list dpull xpd$bit en [list d$bit vdd]]
+}
+
 # rows from the bottom, with the net and layers of each row's tie strip
-set rows {row_ln row_lp row_n row_p row_d}
-array set tie_net {row_ln vss row_lp vdd row_n vss row_p nw row_d nw}
-array set tie_type {row_ln {psd psc} row_lp {nsd nsc} row_n {psd psc} row_p {nsd nsc} row_d {nsd nsc}}
-array set well {row_ln "" row_lp vdd row_n "" row_p nw row_d nw}
+set rows {row_ln row_lp row_n row_middle row_p}
+array set tie_net {row_ln vss row_lp vdd row_n vss row_p nw row_middle vdd}
+array set tie_type {row_ln {psd psc} row_lp {nsd nsc} row_n {psd psc} row_p {nsd nsc} row_middle {nsd nsc}}
+array set well {row_ln "" row_lp vdd row_n "" row_p nw row_middle vdd}
 
 # Tracks and trunks of these nets keep the neighbouring track or slot free, to keep their
 # coupling to other nets low. so keeps two, because its load sets the delay.
 set guarded {so sb sbt pg ng inp inm ps ns}
 proc guard_of {net} { expr {$net eq "so" ? 2 : ($net in $::guarded ? 1 : 0)} }
+
+# Other trunks keep six slots (2.5 um) from the trunk of so, because the extraction still gives about
+# 20 aF a micron between parallel trunks that far apart.
+proc trunk_guard_of {net} { expr {$net eq "so" ? 6 : [guard_of $net]} }
 
 # device geometry, from the generator with guard 0 and the gate contact on top only
 # Heights are measured from the centre of the channel. Widths under 0.3 um keep a 0.3 um contact diffusion.
@@ -142,6 +182,10 @@ proc stripe_vias {width} {
     return 100
 }
 proc stripe_via_y {width} { expr {$width >= 1.0 ? 0.38 - $width / 2.0 : 0.0} }
+
+# The pair's contacts cover half of each stripe, which shortens the Metal1 stripes that run beside so and
+# sb and so cuts their coupling to ps and ns. A bridge of Metal1 joins the short stripe to its via.
+proc contact_coverage {key} { expr {$key in {pairp pairn} ? 50 : 100} }
 
 proc gate_via_y {width} {
     expr {[contact_half $width] + ([own_gate_via $width] ? 0.40 : 0.22)}
@@ -169,6 +213,10 @@ proc place_row {row start} {
     set x $start
     foreach entry [set ::$row] {
         lassign $entry key name gate nets
+        if {$key eq "space"} {
+            set x [expr {$x + $name}]
+            continue
+        }
         lassign $::size($key) type width count
         set half [half_extent $key]
         set centre [expr {$x + $half}]
@@ -207,14 +255,18 @@ proc offset_in_row {row name} {
 set pair_p [expr {([offset_in_row row_p xbiasp_a] + [offset_in_row row_p xbiasp_b]) / 2.0}]
 set pair_n [expr {([offset_in_row row_n xbiasn_a] + [offset_in_row row_n xbiasn_b]) / 2.0}]
 set start_n [expr {$row_left + max($pair_p - $pair_n, 0.0)}]
+set start_p [expr {$row_left + max($pair_n - $pair_p, 0.0)}]
 
-# the clamp sits in the logic pmos row under the nmos signal devices, close to the trunk of so
-set signal_n [expr {$start_n + ([offset_in_row row_n xsign_a] + [offset_in_row row_n xsign_b]) / 2.0}]
-set index [expr {round(($signal_n - $row_left) / (2 * [half_extent gatep]) - 0.5)}]
-set row_lp [linsert $row_lp [expr {min($index, [llength $row_lp])}] [list clamp xclamp en {so vdd}]]
+# The clamp sits under the pmos signal devices, on the trunk of so, which then reaches no further
+# than the stage rows.
+set signal_p [expr {$start_p + ([offset_in_row row_p xsigp_a] + [offset_in_row row_p xsigp_b]) / 2.0}]
+set pulls [expr {[llength $row_middle] * 2 * [half_extent dpull]}]
+lappend row_middle [list space [expr {max($signal_p - $row_left - $pulls - [half_extent clamp], 0.0)}]]
+lappend row_middle [list clamp xclamp en {vdd so}]
 
 place_row row_n $start_n
-foreach row {row_ln row_lp row_p row_d} {
+place_row row_p $start_p
+foreach row {row_ln row_lp row_middle} {
     place_row $row $row_left
 }
 
@@ -266,7 +318,7 @@ foreach net $order {
     if {[llength $indices] < 2} continue
     set low [lindex $indices 0]
     set high [lindex $indices end]
-    set guard [guard_of $net]
+    set guard [trunk_guard_of $net]
     set xs [lsort -real $net_xs($net)]
     set median [lindex $xs [expr {[llength $xs] / 2}]]
     set best ""
@@ -375,6 +427,7 @@ foreach row $rows {
     set gate_via 0.0
     set highest 0.0
     foreach entry [set $row] {
+        if {[lindex $entry 0] eq "space"} continue
         set width [lindex $::size([lindex $entry 0]) 1]
         set active [expr {max($active, [contact_half $width])}]
         set gate_via [expr {max($gate_via, [gate_via_y $width])}]
@@ -442,8 +495,12 @@ foreach name [lsort [array names placed]] {
     lassign $::size($key) type width count
     set gate_vias [expr {[own_gate_via $width] ? 0 : 100}]
     box 0 0 0 0
+    set options [list viasrc [stripe_vias $width] viadrn [stripe_vias $width] doports 0]
+    if {[contact_coverage $key] < 100} {
+        lappend options diffcov [contact_coverage $key]
+    }
     magic::gencell sg13g2::sg13_lv_$type $name w $width l $length nf $count m 1 guard 0 \
-        conn_gates 1 topc 1 botc 0 viagate $gate_vias viasrc [stripe_vias $width] viadrn [stripe_vias $width] doports 0
+        conn_gates 1 topc 1 botc 0 viagate $gate_vias {*}$options
     select cell $name
     lassign [box values] left bottom right top
     shift e w [expr {$centre - ($left + $right) / 2.0}]
@@ -476,6 +533,9 @@ foreach name [lsort [array names placed]] {
             paint_box m1 [expr {$stripe - 0.15}] [expr {$y0 - 0.26}] [expr {$stripe + 0.15}] $y0
         }
         set pad [expr {$y0 + [stripe_via_y $width]}]
+        if {[contact_coverage $key] < 100} {
+            paint_box m1 [expr {$stripe - 0.13}] [expr {$pad - 0.195}] [expr {$stripe + 0.13}] [expr {$y0 - 0.3}]
+        }
         # linked stripes keep only their pads, lengthened for the area rule
         if {[string index $net 0] in {* ~}} {
             paint_box m2 [expr {$stripe - 0.1}] [expr {$pad - 0.6}] [expr {$stripe + 0.1}] $pad
@@ -534,7 +594,7 @@ foreach row $rows {
     via via2 $tie_x $track
 }
 
-# wells: nw holds the stage pmos and dac rows, and the logic pmos row has its own
+# wells: nw holds the stage pmos row, and the logic pmos and middle rows have their own at vdd
 proc well_box {first last} {
     set width 0.0
     foreach row [lrange $::rows [lsearch $::rows $first] [lsearch $::rows $last]] {
@@ -543,7 +603,8 @@ proc well_box {first last} {
     paint_box nwell 0.0 $::well_bottom($first) $width $::well_top($last)
 }
 well_box row_lp row_lp
-well_box row_p row_d
+well_box row_p row_p
+well_box row_middle row_middle
 
 # port labels on the Metal3 tracks, in the order of the schematic
 set order 0
