@@ -14,11 +14,11 @@ You can calibrate one sample again, for example the one with the largest offset,
 +--------+---------+-----------+------------+--------------------+--------+
 | Corner | Samples | Mean (mV) | Sigma (mV) | Largest offset (mV)| Sample |
 +========+=========+===========+============+====================+========+
-| tt     | 300     | +5.21     | 2.42       | +12.13             | 247    |
+| tt     | 300     | +5.56     | 2.15       | +13.18             | 57     |
 +--------+---------+-----------+------------+--------------------+--------+
-| slow   | 300     | -0.88     | 2.42       | -8.75              | 111    |
+| slow   | 300     | -0.63     | 2.17       | -6.58              | 243    |
 +--------+---------+-----------+------------+--------------------+--------+
-| fast   | 300     | +15.15    | 2.47       | +22.07             | 247    |
+| fast   | 300     | +15.69    | 2.22       | +23.76             | 57     |
 +--------+---------+-----------+------------+--------------------+--------+
 
 Trim range
@@ -31,9 +31,9 @@ at vref 0.6 V without mismatch, run at each corner by the same command. The trim
 +--------+-----------+-----------------+-----------------+-----------------+--------------+-------+
 | Corner | Step (mV) | 15.5 steps (mV) | Systematic (mV) | Needed (mV)     | Reach (mV)   | Holds |
 +========+===========+=================+=================+=================+==============+=======+
-| tt     | 2.163     | 33.52           | +5.32           | 16.20           | 25.50        | yes   |
+| tt     | 3.924     | 60.82           | +5.33           | 15.01           | 35.95        | yes   |
 +--------+-----------+-----------------+-----------------+-----------------+--------------+-------+
-| slow   | 1.122     | 17.40           | -0.76           | 11.68           | 13.99        | yes   |
+| slow   | 2.058     | 31.90           | -0.84           | 10.59           | 17.67        | yes   |
 +--------+-----------+-----------------+-----------------+-----------------+--------------+-------+
-| fast   | 3.045     | 47.20           | +15.23          | 26.32           | 32.49        | yes   |
+| fast   | 5.246     | 81.32           | +15.44          | 25.43           | 50.83        | yes   |
 +--------+-----------+-----------------+-----------------+-----------------+--------------+-------+
