@@ -30,7 +30,8 @@ cload out 0 50f
 .control
 * print records with 12 digits, so that close time points stay apart
 set numdgt=12
-tran 50p 1500n
+* A 100 ps step gave the bits and the first bit of a 50 ps step at slow, in two thirds of the time.
+tran 100p 1500n
 wrdata function.dat v(out) v(ready) v(en)
 .endc
 .end

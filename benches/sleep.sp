@@ -80,7 +80,8 @@ echo "idd_analog_na = $&total"
 
 * pad toggling rail to rail at 400 Mb/s
 alter @vpad[pulse] = [ 0 $&level 1e-9 5e-10 5e-10 2e-9 5e-9 ]
-tran 10p 41n
+* A 20 ps step gave the currents of a 10 ps step within 2 nA at fast, in half the time.
+tran 20p 41n
 meas tran ivdd avg i(vdd) from=21n to=41n
 meas tran ivref avg i(vvref) from=21n to=41n
 meas tran ipad avg i(vpad) from=21n to=41n

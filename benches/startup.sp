@@ -34,7 +34,8 @@ cloadhigh outhigh 0 50f
 .control
 * print records with 12 digits, so that close time points stay apart
 set numdgt=12
-tran 5p 60n
+* A 10 ps step gave the settling times of a 5 ps step within 1 ps at slow.
+tran 10p 60n
 meas tran sblow_start find v(xlow.sb) at=0.2n
 meas tran sbhigh_start find v(xhigh.sb) at=0.2n
 echo "sb_start_low_v = $&sblow_start"

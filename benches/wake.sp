@@ -60,21 +60,22 @@ echo "trip_code0_mv = $trip_code0"
 echo "trip_code15_mv = $&t15"
 
 * wake, pad 150 mV above vref
+* A 20 ps step gave the valid times of a 10 ps step within 3 ps at slow, in half the time.
 alter vmag dc = 0
 alter vpad dc = $pad_high
-tran 10p 56n
+tran 20p 56n
 wrdata wake_high.dat v(out) v(en) v(xdut.nw)
 
 * wake, pad 150 mV below vref
 alter vmag dc = 0
 alter vpad dc = $pad_low
-tran 10p 56n
+tran 20p 56n
 wrdata wake_low.dat v(out) v(en) v(xdut.nw)
 
 * wake, code +15 stored, pad midway between the trip points of +0 and +15
 alter vmag dc = $&level
 alter vpad dc = $pad_mid
-tran 10p 56n
+tran 20p 56n
 wrdata wake_code15.dat v(out) v(en) v(xdut.nw)
 .endc
 .end

@@ -35,6 +35,22 @@ xp y a vdd vdd sg13_lv_pmos w=0.3u l=0.13u     $ static code, small for leakage
 xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u     $ as xp
 .ends
 
+* slow steering gate and inverter for the switches
+* A bit carries up to half the sb branch's current, and a fast switch edge made sb jump by 0.1 V at a
+* trial, which reached inp through the tails (12 mV at tt against the 10 mV allowed while calibrating).
+* Long, narrow devices slow the switch edges so that the self-bias loop can follow them (7.4 mV at tt).
+.subckt trim_nand_slow a b y vdd vss
+xpa y a vdd vdd sg13_lv_pmos w=0.3u l=4u
+xpb y b vdd vdd sg13_lv_pmos w=0.3u l=4u
+xna y a mid vss sg13_lv_nmos w=0.3u l=4u
+xnb mid b vss vss sg13_lv_nmos w=0.3u l=4u
+.ends
+
+.subckt trim_inv_slow a y vdd vss
+xp y a vdd vdd sg13_lv_pmos w=0.3u l=4u
+xn y a vss vss sg13_lv_nmos w=0.3u l=4u
+.ends
+
 .subckt trim_dac sb ps ns nw vref sign m3 m2 m1 m0 cal en enb vdd vss
 
 * complements
@@ -43,22 +59,22 @@ xcalb cal calb vdd vss trim_inv
 
 * steering, one pair a bit
 xs3 m3 sign sn3b vdd vss trim_nand
-xb3 m3 signb sp3b vdd vss trim_nand
+xb3 m3 signb sp3b vdd vss trim_nand_slow
 xs2 m2 sign sn2b vdd vss trim_nand
-xb2 m2 signb sp2b vdd vss trim_nand
+xb2 m2 signb sp2b vdd vss trim_nand_slow
 xs1 m1 sign sn1b vdd vss trim_nand
-xb1 m1 signb sp1b vdd vss trim_nand
+xb1 m1 signb sp1b vdd vss trim_nand_slow
 xs0 m0 sign sn0b vdd vss trim_nand
-xb0 m0 signb sp0b vdd vss trim_nand
+xb0 m0 signb sp0b vdd vss trim_nand_slow
 xsh calb sign snhb vdd vss trim_nand
-xbh calb signb sphb vdd vss trim_nand
+xbh calb signb sphb vdd vss trim_nand_slow
 
 * high gates for the sinking side's NMOS switches
-xi3 sn3b sn3 vdd vss trim_inv
-xi2 sn2b sn2 vdd vss trim_inv
-xi1 sn1b sn1 vdd vss trim_inv
-xi0 sn0b sn0 vdd vss trim_inv
-xih snhb snh vdd vss trim_inv
+xi3 sn3b sn3 vdd vss trim_inv_slow
+xi2 sn2b sn2 vdd vss trim_inv_slow
+xi1 sn1b sn1 vdd vss trim_inv_slow
+xi0 sn0b sn0 vdd vss trim_inv_slow
+xih snhb snh vdd vss trim_inv_slow
 
 * sourcing fingers, weights 8, 4, 2, 1 and 0.4
 xp3a ps vref d3 nw trim_punit

@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed before any design work, by reading and arithmetic alone. A second reading of
 the plan added three cases (S1 to S3). The table gives each failing case, its severity, the fix, and
-the test or run that covers it now. Figures come from the clean-clone sign-off run that the README
-names under Results, with the core extracted and the other blocks on the schematic, unless an entry
-says that a figure is the first cut's. Work that waits for a later stage stands on the pending list.
+the test or run that covers it now. Figures in this table and in the first-cut review below come
+from the clean-clone sign-off run at commit 9068750, with the core extracted and the other blocks on
+the schematic, unless an entry says that a figure is the first cut's. The trim DAC was rebuilt after
+that run (see the review of the finished receiver, at the end), and the figures of that review come
+from the clean-clone run that the README names under Results. Work that waits for a later stage
+stands on the pending list.
 
 .. list-table::
    :header-rows: 1

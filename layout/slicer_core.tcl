@@ -1,6 +1,6 @@
 # slicer_core layout
 
-# device sizes: type, width of a finger (um), fingers
+# device sizes: type, width of a finger (um), fingers, and a gate length (um) where it is not the minimum
 array set size {
     tailp       {pmos 2.0 36}
     tailn       {nmos 2.0 24}
@@ -30,6 +30,8 @@ array set size {
     dpull       {pmos 0.3 1}
     gatep       {pmos 0.3 1}
     gaten       {nmos 0.3 1}
+    slowp       {pmos 0.3 1 4.0}
+    slown       {nmos 0.3 1 4.0}
 }
 set length 0.13
 
@@ -88,11 +90,12 @@ proc inverter_of {gate y} {
     list xi[string index $gate 2] [string range $y 0 end-1]
 }
 foreach {gate a b y} $nands {
-    lappend row_ln [list gaten ${gate}_na $a [list $y *${gate}_mid]]
-    lappend row_ln [list gaten ${gate}_nb $b [list ~${gate}_mid vss]]
+    set key [expr {[string index $gate 1] eq "b" ? "slown" : "gaten"}]
+    lappend row_ln [list $key ${gate}_na $a [list $y *${gate}_mid]]
+    lappend row_ln [list $key ${gate}_nb $b [list ~${gate}_mid vss]]
     lassign [inverter_of $gate $y] inverter output
     if {$inverter ne ""} {
-        lappend row_ln [list gaten ${inverter}_n $y [list $output vss]]
+        lappend row_ln [list slown ${inverter}_n $y [list $output vss]]
     }
 }
 
@@ -104,11 +107,12 @@ lappend row_lp [list pullp xpullp en {pg vdd}]
 lappend row_lp [list gatep xsignb_p sign {signb vdd}]
 lappend row_lp [list gatep xcalb_p cal {calb vdd}]
 foreach {gate a b y} $nands {
-    lappend row_lp [list gatep ${gate}_pa $a [list vdd $y]]
-    lappend row_lp [list gatep ${gate}_pb $b [list $y vdd]]
+    set key [expr {[string index $gate 1] eq "b" ? "slowp" : "gatep"}]
+    lappend row_lp [list $key ${gate}_pa $a [list vdd $y]]
+    lappend row_lp [list $key ${gate}_pb $b [list $y vdd]]
     lassign [inverter_of $gate $y] inverter output
     if {$inverter ne ""} {
-        lappend row_lp [list gatep ${inverter}_p $y [list $output vdd]]
+        lappend row_lp [list slowp ${inverter}_p $y [list $output vdd]]
     }
 }
 
@@ -168,7 +172,14 @@ proc trunk_guard_of {net} { expr {$net eq "so" ? 6 : [guard_of $net]} }
 
 # device geometry, from the generator with guard 0 and the gate contact on top only
 # Heights are measured from the centre of the channel. Widths under 0.3 um keep a 0.3 um contact diffusion.
-proc finger_pitch {width} { expr {$width < 0.3 ? 0.57 : 0.51} }
+proc gate_length {key} {
+    set spec $::size($key)
+    expr {[llength $spec] > 3 ? [lindex $spec 3] : $::length}
+}
+proc finger_pitch {key} {
+    set width [lindex $::size($key) 1]
+    expr {($width < 0.3 ? 0.57 : 0.51) + [gate_length $key] - $::length}
+}
 proc contact_half {width} { expr {max($width, 0.3) / 2.0} }
 
 # Under 0.6 um the generator's gate via sits too close to the stripes' vias and metal, so the gate
@@ -195,13 +206,13 @@ proc device_top {width} { expr {[contact_half $width] + 0.37} }
 
 proc half_extent {key} {
     lassign $::size($key) type width count
-    expr {$count * [finger_pitch $width] / 2.0 + 0.325}
+    expr {$count * [finger_pitch $key] / 2.0 + 0.325}
 }
 
 # gate nearest the middle, where the gate bar has a via
 proc gate_x {key centre} {
     lassign $::size($key) type width count
-    expr {$centre + ($count % 2 ? 0.0 : [finger_pitch $width] / 2.0)}
+    expr {$centre + ($count % 2 ? 0.0 : [finger_pitch $key] / 2.0)}
 }
 
 # place devices along each row and collect connection points {channel net x}
@@ -222,7 +233,7 @@ proc place_row {row start} {
         set centre [expr {$x + $half}]
         set ::placed($name) [list $row $key $centre $gate $nets]
         lappend ::points [list $row.gate $gate [gate_x $key $centre]]
-        set step [finger_pitch $width]
+        set step [finger_pitch $key]
         for {set k 0} {$k <= $count} {incr k} {
             set net [lindex $nets $k]
             set stripe [expr {$centre + ($k - $count / 2.0) * $step}]
@@ -499,7 +510,7 @@ foreach name [lsort [array names placed]] {
     if {[contact_coverage $key] < 100} {
         lappend options diffcov [contact_coverage $key]
     }
-    magic::gencell sg13g2::sg13_lv_$type $name w $width l $length nf $count m 1 guard 0 \
+    magic::gencell sg13g2::sg13_lv_$type $name w $width l [gate_length $key] nf $count m 1 guard 0 \
         conn_gates 1 topc 1 botc 0 viagate $gate_vias {*}$options
     select cell $name
     lassign [box values] left bottom right top
@@ -524,7 +535,7 @@ foreach name [lsort [array names placed]] {
     paint_box m2 [expr {$x - 0.1}] [expr {$via_y - $via_end}] [expr {$x + 0.1}] [expr {$track + $via_end}]
     via via2 $x $track
 
-    set step [finger_pitch $width]
+    set step [finger_pitch $key]
     for {set k 0} {$k <= $count} {incr k} {
         set net [lindex $nets $k]
         set stripe [expr {$centre + ($k - $count / 2.0) * $step}]
