@@ -5,11 +5,13 @@ umbraslicer is a single-ended data receiver for IHP SG13G2 that trims its own in
 wake-up. It slices 400 Mb/s data against a reference near mid-supply (vref 0.55 to 0.65 V) and
 drives a 50 fF next stage, from 1.08 to 1.32 V and -20 to 85 C, on sg13_lv devices. A
 self-biased complementary amplifier after Bazes compares the data pin with vref, and one inverter
-turns its output into full logic levels. A successive-approximation search in always-on logic sets
-a 5-bit signed current trim DAC in about 22 cycles of a 20 MHz clock, and keeps the code for short
-sleeps, so that a wake with the stored code needs no clock.
+turns its output into full logic levels. The trim DAC switches extra fingers of the amplifier's input
+pair onto its bias branch, PMOS fingers for negative codes and NMOS fingers for positive ones. A
+successive-approximation search in always-on logic sets the 5-bit signed code in about 22 cycles of
+a 20 MHz clock, and keeps the code for short sleeps, so that a wake with the stored code needs no
+clock.
 
-The PMOS half of the amplifier, the DAC's units, the mux's PMOS devices and the driver's PMOS sit
+The PMOS half of the amplifier, the DAC's PMOS fingers, the mux's PMOS devices and the driver's PMOS sit
 in one n-well, which a well bias forward-biases while the receiver is awake. The bias is largest at
 the slow, cold corner, where the PMOS devices starve, and smallest at the fast, hot corner. In sleep
 the well is at vdd and every junction is off.
@@ -266,8 +268,8 @@ mismatch record and the yield record. Each plot's title names its bench and netl
 .. image:: plots/trim_trip_points.png
    :alt: Trip point against trim code at each corner and vref
 
-The trip point against the trim code at each corner, trim bench, extracted core. The steps of sign
-0 are smaller than those of sign 1, and the steps shrink towards full scale.
+The trip point against the trim code at each corner, trim bench, extracted core. The steps shrink
+towards full scale on both sides, most at the fast corner.
 
 .. image:: plots/slice_delay.png
    :alt: tpLH + tpHL against vref at each corner
@@ -294,8 +296,8 @@ Layout
    :alt: slicer_core as drawn
 
 slicer_core, the amplifier and the trim DAC, is drawn in Magic from the kit's device generators
-(layout/slicer_core.tcl). The input pairs are common-centroid, and the DAC's units are
-interdigitated about the weight-1 unit with dummies at the ends. The sign-off run's DRC, LVS and
+(layout/slicer_core.tcl). The input pairs are common-centroid, and each side's DAC fingers sit in
+the stage's row of their type, interleaved about the weight-1 unit with dummies at the ends. The sign-off run's DRC, LVS and
 extraction of the core pass (slicer_core configuration), and every row that holds the core uses
 the extracted netlist with its wiring capacitance.
 

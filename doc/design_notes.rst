@@ -695,5 +695,80 @@ degrees) and the switches' drains on sb (about 1 degree for each halving or doub
 capacitance on sb made it worse (35.6 degrees with 4 um by 1 um of gate on sb). Slowing the ng path
 helped at 0.65 V and hurt at 0.55 V, where the pg path sets the crossover: with ng's switches at 0.5
 um the margin was 55.9 degrees at 0.65 V and 44.7 at 0.55 V, and halving both paths' switches gave
-no gain. ng's switches are now 1 um, half of pg's, and the wide sourcing switches put sb on their
-inner stripes. The least margin is then 48.3 degrees, at slow and vref 0.55 V (schematic).
+no gain. ng's switches were made 1 um, half of pg's, and the wide sourcing switches put sb on their
+inner stripes. The least margin was then 48.3 degrees, at slow and vref 0.55 V (schematic).
+
+The slower ng path then took the start-up from sb at vdd to 10.004 ns at slow on the extracted core
+(clean-clone CI), against 10 ns. With the extracted core at slow (start-up and stability decks):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 22 26
+
+   * - ng's switches
+     - Start-up (ns)
+     - Least phase margin (degrees)
+     - Where
+   * - 1 um
+     - 10.00
+     - 48.5
+     - vref 0.55 V
+   * - 1.25 um (taken)
+     - 8.60
+     - 48.2
+     - vref 0.65 V
+   * - 1.5 um
+     - 7.93
+     - 46.7
+     - vref 0.65 V
+
+
+Trial codes kicked inp while calibrating
+----------------------------------------
+
+With the finger DAC the calib deck's check that inp stays at vref while calibrating gave 12.4 mV at
+tt and 11.6 mV at fast on the extracted core, against 10 mV. A bit of the finger DAC moves up to
+half of the sb branch's current, and when a trial switched bit 3 on or off, sb jumped by about 0.1
+V within a few hundred picoseconds and the tails carried the step to inp. Charge sharing from the
+bit's drain node was ruled out: slowing only the switch-on edges changed nothing. Long devices in
+the steering gates slow both edges of the switches (calib deck at tt, schematic):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Steering gates and switch inverters
+     - inp from vref (mV)
+   * - 0.3 um by 0.13 um (before)
+     - 12.9
+   * - 0.3 um by 1 um
+     - 12.3
+   * - 0.3 um by 2 um
+     - 9.8
+   * - NMOS of the NANDs and PMOS of the inverters 4 um long
+     - 12.0
+   * - 0.3 um by 4 um, every steering gate and inverter
+     - 5.8
+   * - 0.15 um by 2 um, the sourcing side's NANDs and the sinking side's inverters
+     - 7.4
+
+The sourcing side's NANDs and the sinking side's inverters are now 0.3 um by 4 um, because 0.15 um
+devices put the generator's gate contact within 0.18 um of the Metal1 of their contacts (M1.b).
+The extracted core then gives 4.8 mV at tt and 2.3 mV at fast (calib deck, nominal sample).
+
+Cost of the CI
+--------------
+
+The clean-clone CI of the receiver as first signed off took about 11,400 CPU seconds, 7,000 of them
+in the calib deck. The calib deck now runs its search on a 50 MHz clock (note "Calib deck on a
+faster clock"), and four decks take longer time steps where their figures do not move: slice 10 ps
+in place of 5 ps with shorter runs per code, wake 20 ps, start-up 10 ps, sleep 20 ps and function
+100 ps (each deck says what the longer step changed). The planted fault wake_pg_held moved from the
+wake bench to the start-up bench, which catches it at every corner (25.96 ns against 10 ns at tt)
+in half the time. Two further cuts of the calib deck were measured and not taken. Data at a 10 ns
+unit interval during the search, in place of 2.5 ns, cut a slow run from about 105 s to 64 s with
+the same offsets, but the data gate's largest drive fell from 13.3 to 8.5 mV, because fewer edges
+meet the trials, so the check would see less. A 100 MHz search saves about 15% but resolves only
+0.1 mV at slow within a cycle.
+
+@COST@

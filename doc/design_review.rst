@@ -227,3 +227,84 @@ The transistor-level case of R4 is the abort bench: at tt a calibration cut by s
 is on trial, then two stored-code wakes, keeps the earlier code and slices correctly (rows
 wake_after_abort and wake_after_abort_valid). The trim sign of R8 is now read by the logic bench
 from a DC run of the receiver at codes +1 and -0.
+
+Review of the finished receiver
+-------------------------------
+
+The receiver as first signed off was reviewed again, by what-if runs of the slice bench at slow on
+the extracted core, by checks of the trim range at every reference level and by the cost of its CI.
+The trim DAC was rebuilt for it (design notes, "Trim DAC rebuilt for delay and range"). Figures come
+from the clean-clone run that the README names under Results unless an entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - Case
+     - Finding
+     - Severity
+     - Fix
+     - Test or run
+   * - H1
+     - The slow delay held only at code +0, by 7 ps. A positive code joined DAC drains to so, and
+       +15 gave 1.107 ns.
+     - high
+     - The DAC's units are extra fingers of the input pair on the sb side, and nothing of the DAC
+       sits on so. slice measures tpLH + tpHL at codes -15, -7, +0, +7 and +15, each with the data
+       centred on its own trip point.
+     - Rows delay_trim_range (1.0 ns at vref 0.6 V) and delay_trim_range_drift (1.5 ns at 0.55 and
+       0.65 V) at every corner: @H1@
+   * - H2
+     - The mux, driver and top still carry estimated wire, and 10 fF more on each of so, out and
+       inp adds about 100 ps at slow.
+     - high
+     - The core was redrawn with so's tail-node stripes outside, half contact coverage on the pair
+       and the clamp in a row of its own, which took so's extracted wiring from 15.7 to 9.0 fF.
+     - delay_trim_range at slow: @H2@ The rest of the path is not drawn yet.
+   * - H3
+     - CI would take about 105 minutes on two cores.
+     - high
+     - The calib search runs on a 50 MHz clock and ends soon after ready, first bit moved to the
+       function bench, and the slice, wake, start-up, sleep and function decks take longer time
+       steps where the figures do not move (design notes).
+     - /usr/bin/time on the clean-clone CI: @H3@
+   * - H4
+     - A deeper well bias through a smaller diode settles late and leaks when hot.
+     - medium
+     - Not taken. The well bias is unchanged, and the delay closed without it.
+     - well_settle at every corner: @H4@
+   * - H5
+     - A code stored at vref 0.6 V is up to 8.7 mV off at 0.55 V.
+     - medium-low
+     - The datasheet gives the trip point's move with vref at a fixed code, and a calibrating wake
+       follows a change of vref.
+     - trim at every corner and vref (trip points at codes +0 and -0): @H5@
+   * - H6
+     - At fast and vref 0.55 V code -15 reached only the systematic offset.
+     - high
+     - The finger DAC's sourcing side reaches further, with sourcing switches sized for the
+       headroom between ps and sb at that corner.
+     - Row trim_margin at every corner and vref 0.55, 0.6 and 0.65 V, from the trim bench's trip
+       points at -15 and +15 and sigma of the mismatch record: @H6@ ``make calib-sample SAMPLE=57
+       CORNER=fast VREF=0.55``, the record's largest positive sample at fast: +32.12 mV before trim,
+       0.78 mV after at code -10 (extracted core). The planted fault dac_units_half, every unit at
+       half width, fails trim_margin.
+   * - J1
+     - The delay levers alone could not pay for the code and the drawn path.
+     - high
+     - As H1. The code dependence is now that of the stage running off its balance, about 2 to 3 ps
+       a millivolt of trip-point shift at slow.
+     - slice at slow, extracted core: @J1@
+   * - J3
+     - The CPU budget did not close with both ranges.
+     - medium-high
+     - As H3, with the per-bench cost in the design notes.
+     - @J3@
+   * - J4
+     - The first-bit row read the calib bench, which would then time a faster search.
+     - medium
+     - The function bench calibrates at 20 MHz with en 1 ns after a clock edge and data running,
+       and bits_ok.py prints first_bit_us by the definition the calib bench used. calib prints no
+       first bit.
+     - first_bit at every corner from the function bench: @J4@ tests/test_bits.py checks the
+       measurement on known answers.

@@ -8,8 +8,8 @@ array set size {
     pairn       {nmos 1.5 4}
     tgpn        {nmos 2.0 1}
     tgpp        {pmos 2.0 1}
-    tgnn        {nmos 1.0 1}
-    tgnp        {pmos 1.0 1}
+    tgnn        {nmos 1.25 1}
+    tgnp        {pmos 1.25 1}
     pullp       {pmos 0.5 1}
     pulln       {nmos 0.5 1}
     clamp       {pmos 0.3 1}

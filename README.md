@@ -134,7 +134,8 @@ Draw the core, measure its extra rules and draw its picture:
 Record the mismatch set, and calibrate one sample of it again:
 
     make mismatch
-    make calib-sample CORNER=slow SAMPLE=111
+    make calib-sample CORNER=slow SAMPLE=243
+    make calib-sample CORNER=fast SAMPLE=57 VREF=0.55
 
 Run the model bench at each corner and then the calibration-yield record on the model, 10,000 wakes
 a corner on two ngspice processes (about 27 minutes):
@@ -177,7 +178,7 @@ through `.ci/run`; the run above took 27 minutes on 8 cores.
 | flow/ | The logic's configuration, constraints and run script for the stock OpenROAD flow, and the OpenSTA script that times its result at each corner |
 | benches/ | ngspice decks for the sign-off rows, the logic include and the generated PRBS7 sources |
 | model/ | The Verilog-A model and the decks of the model bench and of the yield record |
-| scripts/ | The PRBS7 generator, the gate netlist writer, the flow's figures, the measurements that benches run after ngspice (bits, first bit, settling, loop gain, mismatch record), and the datasheet's plots and table |
+| scripts/ | The PRBS7 generator, the gate netlist writer, the flow's figures, the measurements that benches run after ngspice (bits and first bit, settling, loop gain, trim margin, mismatch record), and the datasheet's plots and table |
 | tests/ | pytest tests, the Verilator logic bench, the Icarus reset test, planted faults and test cases |
 | signoff/ | The configurations, the locked limits and the pending list |
 | doc/ | The datasheet, the design review, the design notes, the model's guide, the mismatch and yield records, the layout picture and the datasheet's plots |
