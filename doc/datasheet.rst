@@ -20,7 +20,7 @@ Key figures
 -----------
 
 The worst case over the corners and the 8-sample mismatch set of the clean-clone CI run at commit
-9068750 (``.ci/run``, which ends in ``signoff run`` on each configuration, SIGNOFF PASS), with the
+bab2c3d (``.ci/run``, which ends in ``signoff run`` on each configuration, SIGNOFF PASS), with the
 core (amplifier and trim DAC) drawn and extracted and the other blocks on the schematic.
 
 .. list-table::
@@ -31,25 +31,28 @@ core (amplifier and trim DAC) drawn and extracted and the other blocks on the sc
      - Value
      - Limit
    * - Input offset after calibration, vref 0.6 V
-     - 1.01 mV
+     - 2.60 mV
      - at most 4 mV
-   * - tpLH + tpHL at vref 0.6 V, +-150 mV swing, 50 fF
-     - 0.993 ns
+   * - tpLH + tpHL at vref 0.6 V, +-150 mV swing, 50 fF, code +0
+     - 0.883 ns
      - at most 1.0 ns
-   * - tpLH + tpHL at vref 0.55 and 0.65 V
-     - 1.27 ns
+   * - tpLH + tpHL at vref 0.6 V, largest over codes -15 to +15
+     - 0.924 ns
+     - at most 1.0 ns
+   * - tpLH + tpHL at vref 0.55 and 0.65 V, largest over codes -15 to +15
+     - 1.166 ns
      - at most 1.5 ns
    * - Enable to first correct bit, calibration included
      - 1.10 us
      - at most 1.5 us
    * - Enable to valid output with the stored code
-     - 3.85 ns
+     - 3.97 ns
      - at most 15 ns
-   * - Supply current at 400 Mb/s, typical
-     - 356 uA
+   * - Supply current at 400 Mb/s, typical, code +0
+     - 345 uA
      - at most 400 uA
    * - Disabled current of the analog blocks, ff, 1.32 V, 85 C
-     - 144 nA
+     - 169 nA
      - at most 200 nA
 
 Pins
@@ -116,7 +119,7 @@ Modes and sequencing
      - 1
      - 0
      - The analog blocks wake at once and the mux connects the data pin. out is valid within
-       3.85 ns at the worst corner.
+       3.97 ns at the worst corner.
    * - Wake with calibration
      - 1
      - 1
@@ -144,6 +147,46 @@ flow each run once (the flow times the slow and fast corners itself), and the lo
 that of the flow's placed cells on the kit's cell SPICE, without wiring.
 
 .. include:: datasheet_rows.rst
+
+Sensitivities
+~~~~~~~~~~~~~
+
+The trip point at a fixed code follows the reference less than one to one, because the systematic
+offset moves with vref. The table gives the mean of the trip points at codes +0 and -0 less vref
+(trim bench, extracted core, same CI run). A code stored at vref 0.6 V is therefore off by up to
++9.2 mV at fast once vref has drifted to 0.55 V, about 1.8 mV for each 10 mV. A calibrating wake
+trims at the vref it sees, so wake with calibration after vref has moved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - vref 0.55 V (mV)
+     - vref 0.6 V (mV)
+     - vref 0.65 V (mV)
+   * - tt
+     - +8.64
+     - +5.33
+     - +0.77
+   * - slow
+     - +2.01
+     - -0.84
+     - -3.07
+   * - fast
+     - +24.64
+     - +15.44
+     - +9.63
+
+tpLH + tpHL at slow and vref 0.6 V rises by 47 ps for each 10 mV that vdd falls below 1.08 V at code
++0 (0.883 ns at 1.08 V in the CI run, 0.931 ns at 1.07 V), and the largest over the trim range by
+43 ps (0.924 and 0.966 ns), on the extracted core. The run at 1.07 V was::
+
+    signoff sim signoff/umbraslicer.toml slice --corner slow --at vref=0.6 --at vdd=1.07 --out build/sens/vdd_1.07 -j 1
+
+The PMOS inputs run near their threshold at slow, so the delay is steep at the bottom of the
+supply range: at this rate the largest delay over the trim range reaches the 1.0 ns row about 18 mV
+below 1.08 V.
 
 Behavioural model
 -----------------
@@ -223,7 +266,10 @@ Calibration yield
 drawn from the mean and sigma of the 300-sample mismatch record at that corner (fixed seed), with
 the parameters of a model bench run at that corner. The offset after trim comes from the model's
 equation with the final code. The record (Calibration yield on the model) lists the distribution
-and every failure.
+and every failure. The record and the table below were made with the model fitted to the receiver
+before its trim DAC became the finger DAC, whose steps are up to about twice as large, and with the
+mismatch record of that receiver. They were not run again for the finger DAC, and the item stands
+on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -255,7 +301,8 @@ and every failure.
      - 1.1005
 
 The worst offset after trim is the larger of the two parts into which the half unit splits a step
-(its fitted size is 0.505, 0.468 and 0.535 steps at tt, slow and fast), as the search intends. In one wake of 30,000 (slow) the code differed from the search worked through on
+(its fitted size was 0.505, 0.468 and 0.535 steps at tt, slow and fast, and is 0.44, 0.42 and 0.46
+with the finger DAC), as the search intends. In one wake of 30,000 (slow) the code differed from the search worked through on
 the model's equation, with the trial's trip point within microvolts of vref, and that wake still
 ended within 1 mV.
 
@@ -304,10 +351,17 @@ the extracted netlist with its wiring capacitance.
 Open items
 ----------
 
-The second, 1.8 V input range on sg13_hv devices is not built. Two aims of the architecture are
-missed after three recorded attempts each, and no row of the specification depends on them: the
-systematic offset at vref 0.6 V is -0.8, +5.3 and +15.2 mV at slow, tt and fast against an aim of
-2 mV (the trim range covers it at every corner), and tpLH + tpHL at slow is 0.893 ns on the schematic
-against an aim of 0.85 ns (the 1.0 ns row holds on the extracted core). The logic's leakage in
-sleep, 1737 nA at the fast corner, is about twelve times that of the analog blocks and is reported,
-not limited.
+The second, 1.8 V input range on sg13_hv devices is not built. Three aims are missed after the
+recorded attempts, and no row of the specification depends on them. The systematic offset at vref
+0.6 V is -0.8, +5.3 and +15.4 mV at slow, tt and fast against an aim of 2 mV, and the trim range
+covers it at every corner and vref (row trim_margin, 2.09 mV to spare at the least). The largest
+tpLH + tpHL over the trim range at slow is 0.924 ns against an aim of 0.90 ns (the 1.0 ns row
+holds). The offset after calibration reaches 2.60 mV at fast against the 2 mV stretch, because the
+finger DAC's steps near zero reach 5.7 mV there (the 4 mV row holds).
+
+The supply current at 400 Mb/s is 345 uA at tt with code +0, the row's case. It moves with the
+code, because the fingers widen one side of the pair: 316 uA at code -15 and 506 uA at +15 at tt
+(slice bench). A receiver whose
+mismatch calls for a large positive code therefore draws more than the 400 uA of the row at tt. The logic's leakage in sleep,
+1738 nA at the fast corner, is about ten times that of the analog blocks and is reported, not
+limited.

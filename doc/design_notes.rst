@@ -771,4 +771,79 @@ the same offsets, but the data gate's largest drive fell from 13.3 to 8.5 mV, be
 meet the trials, so the check would see less. A 100 MHz search saves about 15% but resolves only
 0.1 mV at slow within a cycle.
 
-@COST@
+The clean-clone CI at the commit that the README names under Results took 7,947 CPU seconds (7,886
+user and 61 system under /usr/bin/time) and 23 minutes 12 seconds on 8 cores, against the 6,000 s
+that the plan gives the 1.2 V range. The table gives each bench's runs in that run's sign-off
+folder, timed from the start and end of each ngspice run's files. About six runs shared the 8
+cores, so each time is close to the run's CPU time. The build, the flow (66 s), pytest (31 s), the
+model bench and the logic bench take the rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 20
+
+   * - Bench
+     - Runs
+     - Seconds
+   * - calib
+     - 27
+     - 2,930
+   * - slice
+     - 10
+     - 1,127
+   * - function
+     - 3
+     - 836
+   * - wake
+     - 3
+     - 457
+   * - sleep
+     - 3
+     - 407
+   * - fault dac_units_half (trim)
+     - 10
+     - 334
+   * - fault wake_pg_held (start-up)
+     - 4
+     - 334
+   * - abort
+     - 1
+     - 286
+   * - trim
+     - 9
+     - 272
+   * - startup
+     - 3
+     - 250
+   * - well_bias
+     - 3
+     - 131
+   * - trip
+     - 8
+     - 96
+   * - stability
+     - 9
+     - 63
+   * - mux
+     - 3
+     - 37
+   * - driver
+     - 3
+     - 9
+   * - fault logic_sign_inverted (logic bench)
+     - 1
+     - 7
+
+The 27 runs of the calib deck (the 8-sample set and the nominal sample at each corner, about 105 s
+each on the extracted core) are 39% of the total, and the offset rows need all of them.
+
+Mismatch samples renumbered by a layout change
+----------------------------------------------
+
+A sample's mismatch comes from the simulator's draws in device order, so the trip bench and the
+calib bench give sample N the same receiver only while both see the same netlist. After the
+steering gates were lengthened and ng's switches widened, ``make calib-sample CORNER=slow
+SAMPLE=243`` gave an offset before trim of -0.12 mV where the mismatch record had -6.58 mV for that
+sample, while the trip and calib benches of the same CI run agreed within 0.004 mV sample by
+sample. The extracted core now holds other devices in another order. The mismatch record was made
+again on the final core (``make mismatch``).

@@ -253,39 +253,45 @@ from the clean-clone run that the README names under Results unless an entry nam
        sits on so. slice measures tpLH + tpHL at codes -15, -7, +0, +7 and +15, each with the data
        centred on its own trip point.
      - Rows delay_trim_range (1.0 ns at vref 0.6 V) and delay_trim_range_drift (1.5 ns at 0.55 and
-       0.65 V) at every corner: @H1@
+       0.65 V) at every corner: the largest is 0.545, 0.924 and 0.385 ns at tt, slow
+       and fast at 0.6 V, and 1.166 ns at slow and 0.55 V.
    * - H2
      - The mux, driver and top still carry estimated wire, and 10 fF more on each of so, out and
        inp adds about 100 ps at slow.
      - high
      - The core was redrawn with so's tail-node stripes outside, half contact coverage on the pair
        and the clamp in a row of its own, which took so's extracted wiring from 15.7 to 9.0 fF.
-     - delay_trim_range at slow: @H2@ The rest of the path is not drawn yet.
+     - delay_trim_range at slow: 0.924 ns at code -15 and 0.884 ns at +0, against the 1.0 ns
+       row, leaves 76 ps for the drawn path's wire at vref 0.6 V. The rest of the path is not drawn yet.
    * - H3
      - CI would take about 105 minutes on two cores.
      - high
      - The calib search runs on a 50 MHz clock and ends soon after ready, first bit moved to the
        function bench, and the slice, wake, start-up, sleep and function decks take longer time
        steps where the figures do not move (design notes).
-     - /usr/bin/time on the clean-clone CI: @H3@
+     - /usr/bin/time on the clean-clone CI: 7,947 CPU seconds (user and system) and 23 minutes
+       on 8 cores, against 6,000 s. The design notes ("Cost of the CI") give each bench's share
+       and the cuts that were measured and not taken.
    * - H4
      - A deeper well bias through a smaller diode settles late and leaks when hot.
      - medium
      - Not taken. The well bias is unchanged, and the delay closed without it.
-     - well_settle at every corner: @H4@
+     - well_settle at every corner: 1.04, 4.28 and 1.26 ns at tt, slow and fast against 5 ns.
    * - H5
      - A code stored at vref 0.6 V is up to 8.7 mV off at 0.55 V.
      - medium-low
      - The datasheet gives the trip point's move with vref at a fixed code, and a calibrating wake
        follows a change of vref.
-     - trim at every corner and vref (trip points at codes +0 and -0): @H5@
+     - trim at every corner and vref (trip points at codes +0 and -0): the mean of the two moves from vref 0.6 V to 0.55 and
+       0.65 V by +3.3 and -4.6 mV at tt, +2.9 and -2.2 mV at slow, and +9.2 and -5.8 mV at fast.
    * - H6
      - At fast and vref 0.55 V code -15 reached only the systematic offset.
      - high
      - The finger DAC's sourcing side reaches further, with sourcing switches sized for the
        headroom between ps and sb at that corner.
      - Row trim_margin at every corner and vref 0.55, 0.6 and 0.65 V, from the trim bench's trip
-       points at -15 and +15 and sigma of the mismatch record: @H6@ ``make calib-sample SAMPLE=57
+       points at -15 and +15 and sigma of the mismatch record: 2.09 mV to spare at fast and vref 0.55 V, the
+       least, and 2.52 mV at slow and 0.65 V. ``make calib-sample SAMPLE=57
        CORNER=fast VREF=0.55``, the record's largest positive sample at fast: +32.12 mV before trim,
        0.78 mV after at code -10 (extracted core). The planted fault dac_units_half, every unit at
        half width, fails trim_margin.
@@ -294,17 +300,21 @@ from the clean-clone run that the README names under Results unless an entry nam
      - high
      - As H1. The code dependence is now that of the stage running off its balance, about 2 to 3 ps
        a millivolt of trip-point shift at slow.
-     - slice at slow, extracted core: @J1@
+     - slice at slow, extracted core: 0.884 ns at +0, 0.924 ns at -15 and 0.915 ns at +15
+       (31 ps from +0 to +15, against the aim of about 30 ps). The largest over the trim range
+       misses the 0.90 ns aim by 24 ps and stands on the pending list.
    * - J3
      - The CPU budget did not close with both ranges.
      - medium-high
      - As H3, with the per-bench cost in the design notes.
-     - @J3@
+     - /usr/bin/time on the clean-clone CI (H3): 1,947 CPU seconds more than the 1.2 V
+       range's share. The calib deck's 27 runs take 2,930 s of it, and the 1.8 V range's share
+       of 4,000 s is not free yet.
    * - J4
      - The first-bit row read the calib bench, which would then time a faster search.
      - medium
      - The function bench calibrates at 20 MHz with en 1 ns after a clock edge and data running,
        and bits_ok.py prints first_bit_us by the definition the calib bench used. calib prints no
        first bit.
-     - first_bit at every corner from the function bench: @J4@ tests/test_bits.py checks the
+     - first_bit at every corner from the function bench: 1.100 us at tt, slow and fast. tests/test_bits.py checks the
        measurement on known answers.

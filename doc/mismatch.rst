@@ -14,11 +14,11 @@ You can calibrate one sample again, for example the one with the largest offset,
 +--------+---------+-----------+------------+--------------------+--------+
 | Corner | Samples | Mean (mV) | Sigma (mV) | Largest offset (mV)| Sample |
 +========+=========+===========+============+====================+========+
-| tt     | 300     | +5.56     | 2.15       | +13.18             | 57     |
+| tt     | 300     | +5.22     | 2.49       | +11.70             | 226    |
 +--------+---------+-----------+------------+--------------------+--------+
-| slow   | 300     | -0.63     | 2.17       | -6.58              | 243    |
+| slow   | 300     | -0.95     | 2.41       | -9.11              | 279    |
 +--------+---------+-----------+------------+--------------------+--------+
-| fast   | 300     | +15.69    | 2.22       | +23.76             | 57     |
+| fast   | 300     | +15.37    | 2.63       | +22.87             | 72     |
 +--------+---------+-----------+------------+--------------------+--------+
 
 Trim range
@@ -31,9 +31,9 @@ at vref 0.6 V without mismatch, run at each corner by the same command. The trim
 +--------+-----------+-----------------+-----------------+-----------------+--------------+-------+
 | Corner | Step (mV) | 15.5 steps (mV) | Systematic (mV) | Needed (mV)     | Reach (mV)   | Holds |
 +========+===========+=================+=================+=================+==============+=======+
-| tt     | 3.924     | 60.82           | +5.33           | 15.01           | 35.95        | yes   |
+| tt     | 3.924     | 60.82           | +5.33           | 16.53           | 35.95        | yes   |
 +--------+-----------+-----------------+-----------------+-----------------+--------------+-------+
-| slow   | 2.058     | 31.90           | -0.84           | 10.59           | 17.67        | yes   |
+| slow   | 2.058     | 31.90           | -0.84           | 11.70           | 17.67        | yes   |
 +--------+-----------+-----------------+-----------------+-----------------+--------------+-------+
-| fast   | 5.246     | 81.32           | +15.44          | 25.43           | 50.83        | yes   |
+| fast   | 5.245     | 81.30           | +15.44          | 27.25           | 50.81        | yes   |
 +--------+-----------+-----------------+-----------------+-----------------+--------------+-------+

@@ -59,59 +59,56 @@ The datasheet, doc/datasheet.rst, gives every row of both sign-off configuration
 with its limit, its margin, its source (model, schematic or extracted core) and the run that made
 it, and the behavioural model's figures, the calibration-yield record and the main curves. Its
 figures come from one clean-clone CI run (`.ci/run`, which calls `make test` and so `signoff run`
-on each configuration), on 2026-12-25 at commit 9068750, which ended in SIGNOFF PASS for slicer_core
-and for umbraslicer (32 of 32 rows, 3 of 3 planted faults caught) and took 27 minutes on 8 cores.
-Every bench that holds the core runs the extracted slicer_core (devices and wiring capacitance from
-the drawn layout) with the other blocks on the schematic, which the sign-off report calls "met on
-the schematic" because not every block is drawn. The binding rows at their worst corner:
+on each configuration), on 2026-12-26 at commit bab2c3d, which ended in SIGNOFF PASS for slicer_core
+and for umbraslicer (35 of 35 rows, 3 of 3 planted faults caught). It took 7,947 CPU seconds (user
+plus system under /usr/bin/time, with an empty HOME) and 23 minutes 12 seconds on 8 cores, against
+the 6,000 s that the plan gives the 1.2 V range; the design notes ("Cost of the CI") give each
+bench's share. Every bench that holds the core runs the extracted slicer_core (devices and wiring
+capacitance from the drawn layout) with the other blocks on the schematic, which the sign-off
+report calls "met on the schematic" because not every block is drawn. The binding rows at their
+worst corner:
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| Offset after calibration at vref 0.6 V, 8 samples | at most 4 mV | 1.01 mV | fast |
+| Offset after calibration at vref 0.6 V, 8 samples | at most 4 mV | 2.60 mV | fast |
 | Enable to first correct bit, calibration included | at most 1.5 us | 1.10 us | every corner |
-| Enable to valid output with the stored code | at most 15 ns | 3.85 ns | slow |
-| tpLH + tpHL at vref 0.6 V | at most 1.0 ns | 0.993 ns | slow |
-| tpLH + tpHL at vref 0.55 and 0.65 V | at most 1.5 ns | 1.27 ns | slow |
-| Supply current at 400 Mb/s | at most 400 uA | 356 uA | tt |
-| Disabled current of the analog blocks | at most 200 nA | 144 nA | fast |
-| Self-bias settling after enable | at most 10 ns | 5.87 ns | slow |
-| Phase margin of the self-bias loop | at least 45 degrees | 51.3 degrees | slow |
+| Enable to valid output with the stored code | at most 15 ns | 3.97 ns | slow |
+| tpLH + tpHL at vref 0.6 V, code +0 | at most 1.0 ns | 0.883 ns | slow |
+| tpLH + tpHL at vref 0.6 V, largest over codes -15 to +15 | at most 1.0 ns | 0.924 ns | slow |
+| tpLH + tpHL at vref 0.55 and 0.65 V, largest over the trim range | at most 1.5 ns | 1.166 ns | slow |
+| Trim reach beyond 4.5 sigma of the mismatch record, vref 0.55 to 0.65 V | at least 0 mV | 2.09 mV | fast |
+| Supply current at 400 Mb/s, code +0 | at most 400 uA | 345 uA | tt |
+| Disabled current of the analog blocks | at most 200 nA | 169 nA | fast |
+| Self-bias settling after enable | at most 10 ns | 8.60 ns | slow |
+| Phase margin of the self-bias loop | at least 45 degrees | 48.2 degrees | slow |
 | PRBS7 bits after calibration | 127 of 127 | 127 | every corner |
-| Model's tpLH + tpHL against the transistors' | at most 10% | 3.54% | slow |
+| Model's tpLH + tpHL against the transistors' | at most 10% | 2.98% | slow |
 | Logic's routing violations, slack at slow and fast | 0, at least 0 ns | 0, 0.48 ns, 0.20 ns | one flow run |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | one run |
 
-The logic's leakage in sleep, which is reported and not limited, is 1737 nA at the fast corner on
-the flow's placed cells (775 nA in the code register, 815 nA in the search and 147 nA in the
-synchronisers), about twelve times the analog blocks' 144 nA. `make yield` calibrated the model
-10,000 times at each corner with offsets drawn from the mismatch record, and every wake ended
-within 2 mV (worst 1.09, 0.60 and 1.59 mV at tt, slow and fast) with its first correct bit 1.10 us
-after en (doc/yield.rst).
+The trim DAC's units are extra fingers of the input pair, so nothing of it loads so, and the delay
+moves by 31 ps from code +0 to +15 at slow (40 ps to -15). The logic's leakage in sleep, which is
+reported and not limited, is 1738 nA at the fast corner on the flow's placed cells, about ten times
+the analog blocks' 169 nA.
 
-Two aims of the architecture are missed, after the recorded attempts in the design notes, and stay
-on `signoff/pending`: tpLH + tpHL at slow is 0.893 ns on the schematic against an aim of 0.85 ns
-(the 1.0 ns row holds on the extracted core, at 0.993 ns), and the systematic offset at vref 0.6 V
-is -0.8, +5.3 and +15.2 mV at slow, tt and fast against an aim of 2 mV. The trim range covers the
-systematic offset with 4.5 sigma of mismatch at every corner (row model_trim_range). The second,
-1.8 V input range is later work and stands on the list too.
+Aims of the architecture that are missed stand on `signoff/pending` with their figures: the
+systematic offset (-0.8, +5.3 and +15.4 mV at slow, tt and fast against 2 mV), the largest delay
+over the trim range at slow (0.924 ns against 0.90 ns), and the 2 mV stretch of the offset after
+calibration (2.60 mV at fast). The calibration-yield record on the model predates the finger DAC
+and is on the list as well, and so is the second, 1.8 V input range.
 
 ### Mismatch and crossings
 
 `make mismatch` runs the trip bench on 300 mismatch samples at each corner and writes the mismatch
-record: sigma of the untrimmed offset is 2.42 mV at tt, 2.42 mV at slow and
-2.47 mV at fast, around means of +5.21, -0.88 and +15.15 mV. At slow, the corner with the smallest
-step (1.12 mV), 4.5 sigma plus the systematic offset is 11.68 mV against 13.99 mV of shorter reach.
-`make calib-sample` took the worst slow sample (111, -8.78 mV) to 0.83 mV at code +7 and the worst
-fast sample (247, +22.07 mV) to 0.78 mV at code -9. These runs and the crossings below hold the
-extracted core.
+record (doc/mismatch.rst), whose sigma the trim_margin row uses. With the finger DAC's record,
+`make calib-sample SAMPLE=57 CORNER=fast VREF=0.55` took the record's largest positive fast sample,
++32.1 mV before trim at vref 0.55 V, to 0.78 mV at code -10, on the extracted core before the
+DAC's steering gates were lengthened.
 
-The four crossings of the supply and temperature ranges that the corners leave out were run once
-with `signoff sim` (the commands and the whole table are in the design notes, "Crossings of the
-supply and temperature ranges"). tpLH + tpHL at vref 0.6 V is 0.771 ns at ss, 1.08 V, 85 C, 0.507 ns
-at ff, 1.08 V, -20 C, 0.465 ns at ff, 1.08 V, 85 C and 0.688 ns at ss, 1.32 V, -20 C, and every row
-that holds at the corners holds there. The supply current, which the specification sets at the
-typical corner alone, is 514 uA at ff, 1.08 V, 85 C and 358 uA at ff, 1.08 V, -20 C. The row delay_vref600_slow_hot keeps ss, 1.08 V, 85 C in the
-sign-off.
+The four crossings of the supply and temperature ranges that the corners leave out were run once,
+with the receiver as first signed off (the commands and the whole table are in the design notes,
+"Crossings of the supply and temperature ranges"), and were not run again for the finger DAC. The
+row delay_vref600_slow_hot keeps ss, 1.08 V, 85 C in the sign-off (0.748 ns over the trim range).
 
 ## Running it
 
@@ -166,7 +163,7 @@ Run the tests and the whole sign-off of every configuration in `signoff/`:
 flow on the logic (`flow/run.sh`, about a minute on two cores) and writes its final netlist as
 SPICE with `scripts/gate_netlist.py` for the sleep bench, draws the core, runs pytest, runs
 `signoff run` on each configuration and prints `signoff/pending`. CI runs the same
-through `.ci/run`; the run above took 27 minutes on 8 cores.
+through `.ci/run`; the run above took 23 minutes on 8 cores (7,947 CPU seconds).
 
 ## Layout of the project
 
