@@ -20,7 +20,7 @@ Key figures
 -----------
 
 The worst case over the corners and the 8-sample mismatch set of the clean-clone CI run at commit
-bab2c3d (``.ci/run``, which ends in ``signoff run`` on each configuration, SIGNOFF PASS), with the
+994af49 (``.ci/run``, which ends in ``signoff run`` on each configuration, SIGNOFF PASS), with the
 core (amplifier and trim DAC) drawn and extracted and the other blocks on the schematic.
 
 .. list-table::
@@ -354,7 +354,7 @@ Open items
 The second, 1.8 V input range on sg13_hv devices is not built. Three aims are missed after the
 recorded attempts, and no row of the specification depends on them. The systematic offset at vref
 0.6 V is -0.8, +5.3 and +15.4 mV at slow, tt and fast against an aim of 2 mV, and the trim range
-covers it at every corner and vref (row trim_margin, 2.09 mV to spare at the least). The largest
+covers it at every corner and vref (row trim_margin, 0.25 mV to spare at the least, at fast and vref 0.55 V). The largest
 tpLH + tpHL over the trim range at slow is 0.924 ns against an aim of 0.90 ns (the 1.0 ns row
 holds). The offset after calibration reaches 2.60 mV at fast against the 2 mV stretch, because the
 finger DAC's steps near zero reach 5.7 mV there (the 4 mV row holds).

@@ -771,9 +771,10 @@ the same offsets, but the data gate's largest drive fell from 13.3 to 8.5 mV, be
 meet the trials, so the check would see less. A 100 MHz search saves about 15% but resolves only
 0.1 mV at slow within a cycle.
 
-The clean-clone CI at the commit that the README names under Results took 7,947 CPU seconds (7,886
-user and 61 system under /usr/bin/time) and 23 minutes 12 seconds on 8 cores, against the 6,000 s
-that the plan gives the 1.2 V range. The table gives each bench's runs in that run's sign-off
+The clean-clone CI at commit bab2c3d took 7,947 CPU seconds (7,886 user and 61 system under
+/usr/bin/time) and 23 minutes 12 seconds on 8 cores, alone on the machine, against the 6,000 s that
+the plan gives the 1.2 V range. The run at 994af49, with the same circuits and benches and a new
+mismatch record, took 8,036 CPU seconds. The table gives each bench's runs in that run's sign-off
 folder, timed from the start and end of each ngspice run's files. About six runs shared the 8
 cores, so each time is close to the run's CPU time. The build, the flow (66 s), pytest (31 s), the
 model bench and the logic bench take the rest.
@@ -846,4 +847,7 @@ steering gates were lengthened and ng's switches widened, ``make calib-sample CO
 SAMPLE=243`` gave an offset before trim of -0.12 mV where the mismatch record had -6.58 mV for that
 sample, while the trip and calib benches of the same CI run agreed within 0.004 mV sample by
 sample. The extracted core now holds other devices in another order. The mismatch record was made
-again on the final core (``make mismatch``).
+again on the final core (``make mismatch``). Its sigma is 2.49, 2.41 and 2.63 mV at tt, slow and
+fast, against 2.15, 2.17 and 2.22 mV in the record of the core before, which is more than the
+spread of a 300-sample estimate (about 4%) explains. Its cause was not found. With it the trim margin at fast and vref 0.55 V fell from 2.09 to 0.25 mV (clean-clone CI
+at 994af49).

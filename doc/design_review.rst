@@ -269,8 +269,8 @@ from the clean-clone run that the README names under Results unless an entry nam
      - The calib search runs on a 50 MHz clock and ends soon after ready, first bit moved to the
        function bench, and the slice, wake, start-up, sleep and function decks take longer time
        steps where the figures do not move (design notes).
-     - /usr/bin/time on the clean-clone CI: 7,947 CPU seconds (user and system) and 23 minutes
-       on 8 cores, against 6,000 s. The design notes ("Cost of the CI") give each bench's share
+     - /usr/bin/time on the clean-clone CI: 8,036 CPU seconds (user and system) and 26 minutes
+       on 8 cores (7,947 s and 23 minutes at bab2c3d, alone on the machine), against 6,000 s. The design notes ("Cost of the CI") give each bench's share
        and the cuts that were measured and not taken.
    * - H4
      - A deeper well bias through a smaller diode settles late and leaks when hot.
@@ -290,10 +290,10 @@ from the clean-clone run that the README names under Results unless an entry nam
      - The finger DAC's sourcing side reaches further, with sourcing switches sized for the
        headroom between ps and sb at that corner.
      - Row trim_margin at every corner and vref 0.55, 0.6 and 0.65 V, from the trim bench's trip
-       points at -15 and +15 and sigma of the mismatch record: 2.09 mV to spare at fast and vref 0.55 V, the
-       least, and 2.52 mV at slow and 0.65 V. ``make calib-sample SAMPLE=57
-       CORNER=fast VREF=0.55``, the record's largest positive sample at fast: +32.12 mV before trim,
-       0.78 mV after at code -10 (extracted core). The planted fault dac_units_half, every unit at
+       points at -15 and +15 and sigma of the mismatch record: 0.25 mV to spare at fast and vref 0.55 V, the
+       least, and 1.44 mV at slow and 0.65 V. ``make calib-sample SAMPLE=72
+       CORNER=fast VREF=0.55``, the record's largest positive sample at fast: +31.39 mV before trim,
+       0.54 mV after at code -10 (extracted core). The planted fault dac_units_half, every unit at
        half width, fails trim_margin.
    * - J1
      - The delay levers alone could not pay for the code and the drawn path.
@@ -307,7 +307,7 @@ from the clean-clone run that the README names under Results unless an entry nam
      - The CPU budget did not close with both ranges.
      - medium-high
      - As H3, with the per-bench cost in the design notes.
-     - /usr/bin/time on the clean-clone CI (H3): 1,947 CPU seconds more than the 1.2 V
+     - /usr/bin/time on the clean-clone CI (H3): about 2,000 CPU seconds more than the 1.2 V
        range's share. The calib deck's 27 runs take 2,930 s of it, and the 1.8 V range's share
        of 4,000 s is not free yet.
    * - J4

@@ -59,11 +59,13 @@ The datasheet, doc/datasheet.rst, gives every row of both sign-off configuration
 with its limit, its margin, its source (model, schematic or extracted core) and the run that made
 it, and the behavioural model's figures, the calibration-yield record and the main curves. Its
 figures come from one clean-clone CI run (`.ci/run`, which calls `make test` and so `signoff run`
-on each configuration), on 2026-12-26 at commit bab2c3d, which ended in SIGNOFF PASS for slicer_core
-and for umbraslicer (35 of 35 rows, 3 of 3 planted faults caught). It took 7,947 CPU seconds (user
-plus system under /usr/bin/time, with an empty HOME) and 23 minutes 12 seconds on 8 cores, against
-the 6,000 s that the plan gives the 1.2 V range; the design notes ("Cost of the CI") give each
-bench's share. Every bench that holds the core runs the extracted slicer_core (devices and wiring
+on each configuration), on 2026-12-26 at commit 994af49, which ended in SIGNOFF PASS for slicer_core
+and for umbraslicer (35 of 35 rows, 3 of 3 planted faults caught). It took 8,036 CPU seconds (user
+plus system under /usr/bin/time, with an empty HOME) and 26 minutes 24 seconds on 8 cores, which
+also ran two other simulations at the time. The run before it, at bab2c3d (the same circuits and
+benches, with the mismatch record of the previous core), took 7,947 CPU seconds and 23 minutes 12
+seconds on an otherwise idle machine. Both are over the 6,000 s that the plan gives the 1.2 V
+range, and the design notes ("Cost of the CI") give each bench's share. Every bench that holds the core runs the extracted slicer_core (devices and wiring
 capacitance from the drawn layout) with the other blocks on the schematic, which the sign-off
 report calls "met on the schematic" because not every block is drawn. The binding rows at their
 worst corner:
@@ -76,7 +78,7 @@ worst corner:
 | tpLH + tpHL at vref 0.6 V, code +0 | at most 1.0 ns | 0.883 ns | slow |
 | tpLH + tpHL at vref 0.6 V, largest over codes -15 to +15 | at most 1.0 ns | 0.924 ns | slow |
 | tpLH + tpHL at vref 0.55 and 0.65 V, largest over the trim range | at most 1.5 ns | 1.166 ns | slow |
-| Trim reach beyond 4.5 sigma of the mismatch record, vref 0.55 to 0.65 V | at least 0 mV | 2.09 mV | fast |
+| Trim reach beyond 4.5 sigma of the mismatch record, vref 0.55 to 0.65 V | at least 0 mV | 0.25 mV | fast |
 | Supply current at 400 Mb/s, code +0 | at most 400 uA | 345 uA | tt |
 | Disabled current of the analog blocks | at most 200 nA | 169 nA | fast |
 | Self-bias settling after enable | at most 10 ns | 8.60 ns | slow |
@@ -100,10 +102,11 @@ and is on the list as well, and so is the second, 1.8 V input range.
 ### Mismatch and crossings
 
 `make mismatch` runs the trip bench on 300 mismatch samples at each corner and writes the mismatch
-record (doc/mismatch.rst), whose sigma the trim_margin row uses. With the finger DAC's record,
-`make calib-sample SAMPLE=57 CORNER=fast VREF=0.55` took the record's largest positive fast sample,
-+32.1 mV before trim at vref 0.55 V, to 0.78 mV at code -10, on the extracted core before the
-DAC's steering gates were lengthened.
+record (doc/mismatch.rst), whose sigma the trim_margin row uses: 2.49, 2.41 and 2.63 mV at tt,
+slow and fast, around means of +5.22, -0.95 and +15.37 mV. `make calib-sample SAMPLE=72
+CORNER=fast VREF=0.55` took the record's largest positive fast sample, +31.39 mV before trim at vref
+0.55 V, to 0.54 mV at code -10 (extracted core), and `make calib-sample SAMPLE=279 CORNER=slow`
+took the largest slow sample, -9.11 mV, to 0.95 mV at code +5.
 
 The four crossings of the supply and temperature ranges that the corners leave out were run once,
 with the receiver as first signed off (the commands and the whole table are in the design notes,
@@ -131,8 +134,8 @@ Draw the core, measure its extra rules and draw its picture:
 Record the mismatch set, and calibrate one sample of it again:
 
     make mismatch
-    make calib-sample CORNER=slow SAMPLE=243
-    make calib-sample CORNER=fast SAMPLE=57 VREF=0.55
+    make calib-sample CORNER=slow SAMPLE=279
+    make calib-sample CORNER=fast SAMPLE=72 VREF=0.55
 
 Run the model bench at each corner and then the calibration-yield record on the model, 10,000 wakes
 a corner on two ngspice processes (about 27 minutes):
@@ -163,7 +166,7 @@ Run the tests and the whole sign-off of every configuration in `signoff/`:
 flow on the logic (`flow/run.sh`, about a minute on two cores) and writes its final netlist as
 SPICE with `scripts/gate_netlist.py` for the sleep bench, draws the core, runs pytest, runs
 `signoff run` on each configuration and prints `signoff/pending`. CI runs the same
-through `.ci/run`; the run above took 23 minutes on 8 cores (7,947 CPU seconds).
+through `.ci/run`; the run above took 26 minutes on 8 cores (8,036 CPU seconds).
 
 ## Layout of the project
 
