@@ -266,10 +266,7 @@ Calibration yield
 drawn from the mean and sigma of the 300-sample mismatch record at that corner (fixed seed), with
 the parameters of a model bench run at that corner. The offset after trim comes from the model's
 equation with the final code. The record (Calibration yield on the model) lists the distribution
-and every failure. The record and the table below were made with the model fitted to the receiver
-before its trim DAC became the finger DAC, whose steps are up to about twice as large, and with the
-mismatch record of that receiver. They were not run again for the finger DAC, and the item stands
-on the pending list.
+and every failure.
 
 .. list-table::
    :header-rows: 1
@@ -284,27 +281,27 @@ on the pending list.
    * - tt
      - 10,000
      - 100.00
-     - 100.00
-     - -1.09
+     - 93.41
+     - +2.29
      - 1.1005
    * - slow
      - 10,000
      - 100.00
      - 100.00
-     - -0.60
+     - +1.26
      - 1.1005
    * - fast
      - 10,000
      - 100.00
-     - 100.00
-     - -1.59
+     - 74.31
+     - +2.92
      - 1.1005
 
 The worst offset after trim is the larger of the two parts into which the half unit splits a step
-(its fitted size was 0.505, 0.468 and 0.535 steps at tt, slow and fast, and is 0.44, 0.42 and 0.46
-with the finger DAC), as the search intends. In one wake of 30,000 (slow) the code differed from the search worked through on
-the model's equation, with the trial's trip point within microvolts of vref, and that wake still
-ended within 1 mV.
+(its fitted size is 0.44, 0.42 and 0.46 steps at tt, slow and fast, on steps of 4.09, 2.17 and 5.39
+mV), as the search intends, so the finger DAC's larger steps at tt and fast leave up to 2.9 mV. In
+one wake of 30,000 (slow) the code differed from the search worked through on the model's equation,
+with the trial's trip point within microvolts of vref, and that wake still ended within 1 mV.
 
 Curves
 ------

@@ -96,8 +96,9 @@ the analog blocks' 169 nA.
 Aims of the architecture that are missed stand on `signoff/pending` with their figures: the
 systematic offset (-0.8, +5.3 and +15.4 mV at slow, tt and fast against 2 mV), the largest delay
 over the trim range at slow (0.924 ns against 0.90 ns), and the 2 mV stretch of the offset after
-calibration (2.60 mV at fast). The calibration-yield record on the model predates the finger DAC
-and is on the list as well, and so is the second, 1.8 V input range.
+calibration (2.60 mV at fast). The second, 1.8 V input range is on the list as well. `make yield`
+calibrated the model 10,000 times a corner with offsets drawn from the mismatch record: every wake
+ended within 4 mV, and 93.41%, 100% and 74.31% within 2 mV at tt, slow and fast (doc/yield.rst).
 
 ### Mismatch and crossings
 
