@@ -85,12 +85,14 @@ set nands {
     xs1 m1 sign sn1b   xb1 m1 signb sp1b   xs0 m0 sign sn0b   xb0 m0 signb sp0b
     xsh calb sign snhb xbh calb signb sphb
 }
+# The sourcing side's NANDs drive its switch gates and are the slow kind, as the sinking side's inverters are.
+proc steering_size {gate type} { expr {[string index $gate 1] eq "b" ? "slow$type" : "gate$type"} }
 proc inverter_of {gate y} {
     if {[string index $gate 1] ne "s"} { return "" }
     list xi[string index $gate 2] [string range $y 0 end-1]
 }
 foreach {gate a b y} $nands {
-    set key [expr {[string index $gate 1] eq "b" ? "slown" : "gaten"}]
+    set key [steering_size $gate n]
     lappend row_ln [list $key ${gate}_na $a [list $y *${gate}_mid]]
     lappend row_ln [list $key ${gate}_nb $b [list ~${gate}_mid vss]]
     lassign [inverter_of $gate $y] inverter output
@@ -107,7 +109,7 @@ lappend row_lp [list pullp xpullp en {pg vdd}]
 lappend row_lp [list gatep xsignb_p sign {signb vdd}]
 lappend row_lp [list gatep xcalb_p cal {calb vdd}]
 foreach {gate a b y} $nands {
-    set key [expr {[string index $gate 1] eq "b" ? "slowp" : "gatep"}]
+    set key [steering_size $gate p]
     lappend row_lp [list $key ${gate}_pa $a [list vdd $y]]
     lappend row_lp [list $key ${gate}_pb $b [list $y vdd]]
     lassign [inverter_of $gate $y] inverter output
