@@ -69,8 +69,9 @@ includes:
 	python3 scripts/prbs.py --t-start-ns 300 --stop-ns 800 --output benches/prbs7_calib.inc
 
 # Main job, the receiver calibrating and slicing PRBS7 at the typical corner
-function: cosim
-	signoff sim signoff/umbraslicer.toml function --corner tt
+# The bench holds the drawn core, so the layout comes first.
+function: cosim layout
+	signoff sim signoff/umbraslicer.toml function --corner tt --out build/function
 
 # Mismatch record of the untrimmed trip point
 # Sample N of every corner is drawn with seed N, so the record and

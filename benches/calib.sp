@@ -20,37 +20,26 @@ vddl vddl 0 {vdd}
 vvref vrefsrc 0 {vref}
 rvref vrefsrc vref 50
 
-* pad is PRBS7 from 300 ns to 800 ns, through the calibration, plus slow triangles before and after it
-* The data source holds vref+0.15 V outside its record, so the triangles are offset by -0.15 V.
-vramp padmid padsrc pwl(0 -0.19 20n -0.19 80n -0.11 140n -0.19 200n -0.11 260n -0.19 290n -0.19 295n 0
-+ 805n 0 810n -0.19 870n -0.11 930n -0.19)
+* pad is PRBS7 from 300 ns to 800 ns, through the calibration, then a slow triangle for the trip point
+* The data source holds vref+0.15 V outside its record, so the triangle is offset by -0.15 V.
+vramp padmid padsrc pwl(0 0 805n 0 810n -0.17 840n -0.13 870n -0.17)
 rpad padmid pad 50
 
-* reset, enable, request, clock and code select
-* en wakes at 5 ns with the stored code, sleeps at 270 ns, and wakes again 1 ns after the clock edge at 350 ns
+* reset, enable, request and clock
+* The receiver sleeps until 351 ns and wakes 1 ns after the clock edge at 350 ns. The untrimmed offset
+* comes from the trip bench on the same samples, so no wake with a stored code comes first.
 * The search is clocked at 50 MHz, not the part's 20 MHz, and the clock runs only from 310 ns to
 * 820 ns, because every clock edge costs many time steps. At slow, out crosses 13.2 ns after the pad
 * steps from 20 mV beyond the trip point to 0.03 mV past it, inside the 20 ns cycle.
 vrst rstsrc 0 pwl(0 0 2n 0 2.1n {vdd})
-ven ensrc 0 pwl(0 0 5n 0 5.1n {vdd} 270n {vdd} 270.1n 0 351n 0 351.1n {vdd})
+ven ensrc 0 pwl(0 0 351n 0 351.1n {vdd})
 vreq reqsrc 0 pwl(0 0 280n 0 280.1n {vdd})
 vclk clksrc 0 pulse(0 {vdd} 310n 0.1n 0.1n 9.9n 20n 26)
 xbclk clk clksrc vddl 0 sg13g2_buf_1
-vsel selsrc 0 pwl(0 {vdd} 275n {vdd} 275.1n 0)
-vsign signsrc 0 pwl(0 {vdd} 140n {vdd} 140.1n 0)
-vmag magsrc 0 0
 xben en ensrc vddl 0 sg13g2_buf_1
-xbsel sel selsrc vddl 0 sg13g2_buf_1
-xbsign benchsign signsrc vddl 0 sg13g2_buf_1
-xbmag benchmag magsrc vddl 0 sg13g2_buf_1
 
-* logic, and kit muxes that let the bench force a code before calibration
-xlogic clk rstsrc en reqsrc out logic4 logic3 logic2 logic1 logic0 cal ready vddl 0 umbraslicer_logic
-xsel4 trim4 logic4 benchsign sel vddl 0 sg13g2_mux2_1
-xsel3 trim3 logic3 benchmag sel vddl 0 sg13g2_mux2_1
-xsel2 trim2 logic2 benchmag sel vddl 0 sg13g2_mux2_1
-xsel1 trim1 logic1 benchmag sel vddl 0 sg13g2_mux2_1
-xsel0 trim0 logic0 benchmag sel vddl 0 sg13g2_mux2_1
+* logic
+xlogic clk rstsrc en reqsrc out trim4 trim3 trim2 trim1 trim0 cal ready vddl 0 umbraslicer_logic
 
 .control
 * print figures with 12 digits
@@ -58,32 +47,22 @@ set numdgt=12
 
 * run with steps of up to 1 ns
 * At slow the trip points moved by under 0.001 mV against the default 50 ps limit.
-tran 50p 930n 0 1n
+tran 50p 870n 0 1n
 let half = level/2
 
-* trip points, the mean of a rising and a falling crossing
-meas tran up0 when v(out)=$&half rise=1 from=20n to=80n
-meas tran down0 when v(out)=$&half fall=1 from=80n to=140n
-meas tran upm0 when v(out)=$&half rise=1 from=140n to=200n
-meas tran downm0 when v(out)=$&half fall=1 from=200n to=260n
-meas tran upcal when v(out)=$&half rise=1 from=810n to=870n
-meas tran downcal when v(out)=$&half fall=1 from=870n to=930n
-meas tran pup0 find v(pad) at=up0
-meas tran pdown0 find v(pad) at=down0
-meas tran pupm0 find v(pad) at=upm0
-meas tran pdownm0 find v(pad) at=downm0
+* trip point after calibration, the mean of a rising and a falling crossing
+meas tran upcal when v(out)=$&half rise=1 from=810n to=840n
+meas tran downcal when v(out)=$&half fall=1 from=840n to=870n
 meas tran pupcal find v(pad) at=upcal
 meas tran pdowncal find v(pad) at=downcal
 meas tran ref find v(vref) at=100n
-let before = ((pup0 + pdown0 + pupm0 + pdownm0)/4 - ref)*1000
 let after = abs((pupcal + pdowncal)/2 - ref)*1000
 let signed_after = ((pupcal + pdowncal)/2 - ref)*1000
-echo "offset_before_mv = $&before"
 echo "offset_after_mv = $&after"
 echo "offset_after_signed_mv = $&signed_after"
 
 * charge drawn from the pad while calibrating
-meas tran tcal when v(en)=$&half rise=2
+meas tran tcal when v(en)=$&half rise=1
 meas tran tready when v(ready)=$&half rise=1 from=300n
 meas tran qpad integ i(vramp) from=tcal to=tready
 let charge = abs(qpad)*1e15

@@ -22,7 +22,7 @@ rvref vrefsrc vref 50
 vpad padsrc 0 pulse(0 {vdd} 1n {edge} {edge} {ui-edge} {2*ui})
 rpad padsrc pad 50
 
-* asleep, with a stored code of +15 so that the DAC switches are on
+* asleep, with a stored code of +15, then -15
 ven ensrc 0 0
 vcal calsrc 0 0
 vsign signsrc 0 {vdd}
@@ -47,67 +47,81 @@ xlogic clk rst en req out logic0 logic1 logic2 logic3 logic4 logiccal logicready
 
 .control
 * Leakage from vref and pad bypasses vdd, so every terminal that draws current inward is added.
-op
-let inward = 0
-if i(vdd) < 0
-  let inward = inward - i(vdd)
-end
-if i(vvref) < 0
-  let inward = inward - i(vvref)
-end
-if i(vpad) < 0
-  let inward = inward - i(vpad)
-end
-let total = inward*1e9
-let outlevel = v(out)
-echo "idd_analog_na = $&total"
-echo "out_asleep_v = $&outlevel"
+* Each stored code is run with the pad at 0 V, at vdd and toggling.
+foreach code 15 -15
+  if $code < 0
+    alter vsign dc = 0
+  end
 
-alter @vpad[pulse] = [ $&level $&level 1e-9 5e-10 5e-10 2e-9 5e-9 ]
-op
-let inward = 0
-if i(vdd) < 0
-  let inward = inward - i(vdd)
-end
-if i(vvref) < 0
-  let inward = inward - i(vvref)
-end
-if i(vpad) < 0
-  let inward = inward - i(vpad)
-end
-let total = inward*1e9
-echo "idd_analog_na = $&total"
+  * pad at 0 V
+  alter @vpad[pulse] = [ 0 $&level 1e-9 5e-10 5e-10 2e-9 5e-9 ]
+  op
+  let inward = 0
+  if i(vdd) < 0
+    let inward = inward - i(vdd)
+  end
+  if i(vvref) < 0
+    let inward = inward - i(vvref)
+  end
+  if i(vpad) < 0
+    let inward = inward - i(vpad)
+  end
+  let total = inward*1e9
+  let outlevel = v(out)
+  echo "idd_analog_na = $&total"
+  echo "out_asleep_v = $&outlevel"
 
-* pad toggling rail to rail at 400 Mb/s
-alter @vpad[pulse] = [ 0 $&level 1e-9 5e-10 5e-10 2e-9 5e-9 ]
-* A 20 ps step gave the currents of a 10 ps step within 2 nA at fast, in half the time.
-tran 20p 41n
-meas tran ivdd avg i(vdd) from=21n to=41n
-meas tran ivref avg i(vvref) from=21n to=41n
-meas tran ipad avg i(vpad) from=21n to=41n
-meas tran ilogic avg i(vlogic) from=21n to=41n
-meas tran iregister avg i(vregister) from=21n to=41n
-meas tran isearch avg i(vsearch) from=21n to=41n
-meas tran isync avg i(vsync) from=21n to=41n
-let inward = 0
-if ivdd < 0
-  let inward = inward - ivdd
+  * pad at vdd
+  alter @vpad[pulse] = [ $&level $&level 1e-9 5e-10 5e-10 2e-9 5e-9 ]
+  op
+  let inward = 0
+  if i(vdd) < 0
+    let inward = inward - i(vdd)
+  end
+  if i(vvref) < 0
+    let inward = inward - i(vvref)
+  end
+  if i(vpad) < 0
+    let inward = inward - i(vpad)
+  end
+  let total = inward*1e9
+  echo "idd_analog_na = $&total"
+
+  * pad toggling rail to rail at 400 Mb/s
+  alter @vpad[pulse] = [ 0 $&level 1e-9 5e-10 5e-10 2e-9 5e-9 ]
+  * A 20 ps step gave the currents of a 10 ps step within 2 nA at fast, in half the time.
+  tran 20p 41n
+  meas tran ivdd avg i(vdd) from=21n to=41n
+  meas tran ivref avg i(vvref) from=21n to=41n
+  meas tran ipad avg i(vpad) from=21n to=41n
+  let inward = 0
+  if ivdd < 0
+    let inward = inward - ivdd
+  end
+  if ivref < 0
+    let inward = inward - ivref
+  end
+  if ipad < 0
+    let inward = inward - ipad
+  end
+  let total = inward*1e9
+  echo "idd_analog_na = $&total"
+
+  * logic leakage, once, since the logic does not see the stored code of these sources
+  if $code > 0
+    meas tran ilogic avg i(vlogic) from=21n to=41n
+    meas tran iregister avg i(vregister) from=21n to=41n
+    meas tran isearch avg i(vsearch) from=21n to=41n
+    meas tran isync avg i(vsync) from=21n to=41n
+    let logic = -ilogic*1e9
+    echo "idd_logic_na = $&logic"
+    let register = iregister*1e9
+    let search = isearch*1e9
+    let sync = isync*1e9
+    echo "idd_logic_register_na = $&register"
+    echo "idd_logic_search_na = $&search"
+    echo "idd_logic_sync_na = $&sync"
+  end
 end
-if ivref < 0
-  let inward = inward - ivref
-end
-if ipad < 0
-  let inward = inward - ipad
-end
-let total = inward*1e9
-echo "idd_analog_na = $&total"
-let logic = -ilogic*1e9
-echo "idd_logic_na = $&logic"
-let register = iregister*1e9
-let search = isearch*1e9
-let sync = isync*1e9
-echo "idd_logic_register_na = $&register"
-echo "idd_logic_search_na = $&search"
-echo "idd_logic_sync_na = $&sync"
 .endc
 .end

@@ -39,7 +39,7 @@ cloadtrip outtrip 0 50f
 set numdgt=12
 let half = level/2
 
-* trip points at codes +0 and +15
+* trip points at codes +0, +15 and -15
 op
 let ref = v(vrefsrc)
 let padhigh = ref + 0.15
@@ -56,8 +56,16 @@ meas dc trip15 when v(outtrip)=$&half rise=1
 let t15 = trip15*1000
 let padmid = ($trip_code0 + t15)/2000
 set pad_mid = "$&padmid"
+alter vsign dc = 0
+dc vpadtrip 0.45 0.75 0.0005
+meas dc tripm15 when v(outtrip)=$&half rise=1
+let tm15 = tripm15*1000
+let padmidm = ($trip_code0 + tm15)/2000
+set pad_mid_minus = "$&padmidm"
+alter vsign dc = $&level
 echo "trip_code0_mv = $trip_code0"
 echo "trip_code15_mv = $&t15"
+echo "trip_code_minus15_mv = $&tm15"
 
 * wake, pad 150 mV above vref
 * A 20 ps step gave the valid times of a 10 ps step within 3 ps at slow, in half the time.
@@ -77,5 +85,11 @@ alter vmag dc = $&level
 alter vpad dc = $pad_mid
 tran 20p 56n
 wrdata wake_code15.dat v(out) v(en) v(xdut.nw)
+
+* wake, code -15 stored, pad midway between the trip points of +0 and -15
+alter vsign dc = 0
+alter vpad dc = $pad_mid_minus
+tran 20p 56n
+wrdata wake_code_minus15.dat v(out) v(en) v(xdut.nw)
 .endc
 .end

@@ -10,7 +10,8 @@ import numpy as np
 import bits
 
 WAKE_WINDOW = 50e-9
-WAKE_CASES = (("wake_high.dat", True), ("wake_low.dat", False), ("wake_code15.dat", False))
+WAKE_CASES = (("wake_high.dat", True), ("wake_low.dat", False), ("wake_code15.dat", False),
+              ("wake_code_minus15.dat", True))
 STARTUP_CASES = ("startup_low.dat", "startup_high.dat")
 SETTLE_BAND = 0.01
 

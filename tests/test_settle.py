@@ -142,15 +142,17 @@ def test_wake_post(tmp_path):
     write(tmp_path / "wake_high.dat", edge(7 * NS), EN, well(1))
     write(tmp_path / "wake_low.dat", np.zeros_like(TIME), EN, well(2))
     write(tmp_path / "wake_code15.dat", edge(6 * NS), EN, well(4))
+    write(tmp_path / "wake_code_minus15.dat", edge(9 * NS), EN, well(3))
     result = run(tmp_path, "wake")
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert lines[:2] == ["valid_ns = 2.0300", "valid_ns = 0.0000"]
     assert lines[2] == "valid_ns = failed"
-    names = [line.split(" = ")[0] for line in lines[3:]]
-    values = [float(line.split(" = ")[1]) for line in lines[3:]]
-    assert names == ["nw_settle_ns"] * 3
-    assert values == pytest.approx([well_settle_ns(tau) for tau in (1, 2, 4)], abs=2e-3)
+    assert lines[3] == "valid_ns = 4.0300"
+    names = [line.split(" = ")[0] for line in lines[4:]]
+    values = [float(line.split(" = ")[1]) for line in lines[4:]]
+    assert names == ["nw_settle_ns"] * 4
+    assert values == pytest.approx([well_settle_ns(tau) for tau in (1, 2, 4, 3)], abs=2e-3)
 
 
 def test_startup_post(tmp_path):
@@ -192,7 +194,7 @@ def test_post_fails_on_bad_input(tmp_path):
     write(tmp_path / "startup_high.dat", 1.2 - sb, EN)
     result = run(tmp_path, "startup")
     assert result.returncode != 0 and result.stdout == ""
-    for name in ("wake_high.dat", "wake_low.dat", "wake_code15.dat"):
+    for name in ("wake_high.dat", "wake_low.dat", "wake_code15.dat", "wake_code_minus15.dat"):
         write(tmp_path / name, edge(7 * NS), EN)
     result = run(tmp_path, "wake")
     assert result.returncode != 0 and result.stdout == ""
