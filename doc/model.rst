@@ -7,7 +7,8 @@ ngspice loads it with ``osdi`` in a .spiceinit. Its ports are those of umbraslic
 logic drives it as it drives the transistors::
 
     N1 pad vref out en cal trim4 trim3 trim2 trim1 trim0 vdd vss umbraslicer_model
-    .model umbraslicer_model umbraslicer offset=5.3e-3 step=2.15e-3 half=0.5 gain=358 ...
+    .model umbraslicer_model umbraslicer offset=5.44e-3 step_plus=1.02e-3 step_minus=1.67e-3
+    + half_plus=0.757 half_minus=0.477 gain=357 ...
 
 The model is continuous in time and holds no events. Every control input is read as a logic level
 at vdd/2 through a tanh of width vlogic.
@@ -15,11 +16,16 @@ at vdd/2 through a tanh of width vlogic.
 Equations
 ---------
 
-The trip point follows the trim code, with sign s = +1 while trim4 is high and magnitude
-m = 8 trim3 + 4 trim2 + 2 trim1 + trim0. The half unit adds half a step of the same sign while cal
-is low::
+The trip point follows the trim code, with magnitude m = 8 trim3 + 4 trim2 + 2 trim1 + trim0.
+Each side of the DAC has its own step and its own half unit, which is on only while cal is low.
+Codes of sign 1 (trim4 high) source current into so and raise the trip point, and codes of sign 0
+sink it and lower the trip point::
 
-    trip = vref + offset + step * s * (m + half * (1 - cal))
+    trip = vref + offset + step_plus * (m + half_plus * (1 - cal))      sign 1
+    trip = vref + offset - step_minus * (m + half_minus * (1 - cal))    sign 0
+
+The two lines are blended by the logic level of trim4, so the model stays smooth. Code +0 has the
+sourcing half unit on and code -0 the sinking one, and with cal high both give vref + offset.
 
 The input mux senses the pad only while en is high and cal is low, and vref otherwise::
 
@@ -48,9 +54,13 @@ Parameters
 +============+=======+===============================================================================+
 | offset     | V     | Mean of the trip points at codes +0 and -0 less vref                          |
 +------------+-------+-------------------------------------------------------------------------------+
-| step       | V     | Mean of the one-code steps from -1 to -0 and from +0 to +1                    |
+| step_plus  | V     | Rise of the trip point from code +0 to code +15, over 15                      |
 +------------+-------+-------------------------------------------------------------------------------+
-| half       | steps | Trip point at +0 less that at -0, over two steps                              |
+| step_minus | V     | Rise of the trip point from code -15 to code -0, over 15                      |
++------------+-------+-------------------------------------------------------------------------------+
+| half_plus  | steps | Code-0 point of the sign-1 line less the offset, over step_plus               |
++------------+-------+-------------------------------------------------------------------------------+
+| half_minus | steps | Offset less the code-0 point of the sign-0 line, over step_minus              |
 +------------+-------+-------------------------------------------------------------------------------+
 | gain       |       | Slope of out against pad at the trip point of code +0                         |
 +------------+-------+-------------------------------------------------------------------------------+
@@ -66,6 +76,31 @@ Parameters
 | vrail      | V     | Fixed at 10 mV                                                                |
 +------------+-------+-------------------------------------------------------------------------------+
 
+Trim fit
+--------
+
+The model bench takes the trim from the transistors' trip points at codes -15, -1, -0, +0, +1 and
++15, all with cal low. Each side is fitted as a straight line in the magnitude. Its step is the
+slope of the chord from code 0 to code 15 of that sign, and the line is placed midway between
+that chord and its parallel through the trip point at code 1. The errors at codes 0, 1 and 15 are
+then equal in size and alternate in sign, which is the smallest worst error that a straight line
+can give on three codes, and they vanish when the steps are even. On transistors the first step
+of each side is longer than the chord, so the model's trip points lie beyond the transistors' at
+codes 0 and 15 and short of them at code 1.
+
+With cal low the half units are on, so these six trip points cannot tell the offset apart
+from the half units. The offset is taken as the mean of the trip points at +0 and -0 less vref,
+which is how the mismatch record defines a sample's offset, and each half unit is what remains of
+its side's code-0 point. Where the two half units move the trip point by different amounts, half of
+the difference goes into the offset and into the model's search trials, while the six trip points
+are still met. You can see this in the half units below, which come out near equal in volts and
+not in steps.
+
+The model then runs the same six DC sweeps itself (model/trip.sp, with the model in place of the
+receiver), and model_trim_step_mv is the largest difference of its trip points from the
+transistors' over the six codes. The row model_trim_step holds it within 0.5 mV at vref 0.6 V.
+The bench also reports how far the model's run lies from its own equation, a few microvolts.
+
 Model bench
 -----------
 
@@ -73,14 +108,15 @@ The command bench ``model`` (scripts/model_bench.py) runs at each corner on the 
 the mux, the well bias, the driver and the kit's cells on the schematic:
 
 1. DC sweeps of the pad at codes -15, -1, -0, +0, +1 and +15 give the trip points, and a fine sweep
-   about the trip point of +0 the two gains. These trip points agree with the trim bench's slow
-   triangles within 0.03 mV.
+   about the trip point of +0 the two gains. The trim fit above gives the offset and each side's
+   step and half unit.
 2. One transient drives two periods of 1010 at 400 Mb/s with 0.5 ns edges at each of +-75, +-150
    and +-300 mV through 50 ohm, and measures tpLH + tpHL on the second period of each, as the
    slice bench does.
 3. Newton steps on the logarithms of tau and rout, each a model run of the same transient, meet
    the transistors' sums at +-75 and +-300 mV within 0.1%.
-4. The model then calibrates with the logic through d_cosim (20 MHz clock through a kit buffer,
+4. The model runs the six DC sweeps of step 1, which give model_trim_step_mv.
+5. The model then calibrates with the logic through d_cosim (20 MHz clock through a kit buffer,
    a calibrating wake with data running), and slices +-150 mV data. Its tpLH + tpHL after
    calibration is compared with the transistors' at +-150 mV, which the fit never saw
    (row model_delay, at most 10%).
@@ -90,52 +126,68 @@ to codes +15 and -15, on transistors, less 4.5 sigma of the mismatch record at t
 size of the systematic offset, must be at least 0 mV (row model_trim_range). The planted fault
 dac_units_half draws and specifies the DAC units at half their widths and fails this row.
 
-A bench run takes about 50 s a corner on one core. The figures below come from the model bench
-runs that ``make yield`` made with ``signoff sim signoff/umbraslicer.toml model --corner CORNER``,
-on the extracted core.
+A bench run takes about 30 s a corner on one core on the schematic. The figures below come from
+``signoff sim signoff/umbraslicer.toml model --corner CORNER --schematic``, with every block on its
+schematic and the trim DAC as first mirrored from the tail bias (8, 4, 2 and 1 units of 0.65 um
+PMOS and 1.3 um NMOS tails, half units of 0.5 of a unit sourcing and 0.4 sinking). With these sizes the trim range
+misses its row at tt and fast.
 
 +-----------------------------------------------------------------+-------+-------+--------+
 | Figure                                                          | tt    | slow  | fast   |
 +=================================================================+=======+=======+========+
-| Offset, trip points at +0 and -0 less vref (mV)                 | +5.32 | -0.79 | +15.22 |
+| Offset, trip points at +0 and -0 less vref (mV)                 | +5.44 | -0.55 | +15.34 |
 +-----------------------------------------------------------------+-------+-------+--------+
-| Step (mV)                                                       | 2.154 | 1.133 | 2.975  |
+| Step of sign 1, step_plus (mV)                                  | 1.015 | 1.124 | 1.305  |
 +-----------------------------------------------------------------+-------+-------+--------+
-| Half unit (steps)                                               | 0.505 | 0.468 | 0.535  |
+| Step of sign 0, step_minus (mV)                                 | 1.669 | 0.911 | 2.377  |
 +-----------------------------------------------------------------+-------+-------+--------+
-| Gain, out against pad                                           | 358   | 475   | 264    |
+| Half unit of sign 1, half_plus (steps)                          | 0.757 | 0.525 | 0.899  |
 +-----------------------------------------------------------------+-------+-------+--------+
-| Stage gain, so against pad                                      | 17.9  | 21.1  | 15.5   |
+| Half unit of sign 0, half_minus (steps)                         | 0.477 | 0.560 | 0.546  |
 +-----------------------------------------------------------------+-------+-------+--------+
-| tau (ps)                                                        | 27.8  | 80.6  | 16.7   |
+| Model's trip points against the transistors' (mV), at most 0.5  | 0.125 | 0.141 | 0.256  |
 +-----------------------------------------------------------------+-------+-------+--------+
-| rout (kohm)                                                     | 2.12  | 3.04  | 1.37   |
+| Code of that largest difference                                 | -1    | +0    | -1     |
 +-----------------------------------------------------------------+-------+-------+--------+
-| Transistors, tpLH + tpHL at +-75 mV (ns), fitted                | 0.674 | 1.377 | 0.466  |
+| Gain, out against pad                                           | 357   | 478   | 262    |
 +-----------------------------------------------------------------+-------+-------+--------+
-| Transistors, tpLH + tpHL at +-300 mV (ns), fitted               | 0.444 | 0.724 | 0.320  |
+| Stage gain, so against pad                                      | 17.9  | 21.2  | 15.4   |
 +-----------------------------------------------------------------+-------+-------+--------+
-| Transistors, tpLH + tpHL at +-150 mV (ns), judged               | 0.544 | 0.993 | 0.387  |
+| tau (ps)                                                        | 22.1  | 62.5  | 13.9   |
 +-----------------------------------------------------------------+-------+-------+--------+
-| Model with the logic, tpLH + tpHL at +-150 mV (ns)              | 0.545 | 0.958 | 0.389  |
+| rout (kohm)                                                     | 2.00  | 2.91  | 1.27   |
 +-----------------------------------------------------------------+-------+-------+--------+
-| Model's error (%), at most 10                                   | 0.21  | 3.54  | 0.67   |
+| Transistors, tpLH + tpHL at +-75 mV (ns), fitted                | 0.592 | 1.144 | 0.414  |
 +-----------------------------------------------------------------+-------+-------+--------+
-| Code after calibration                                          | -2    | +0    | -5     |
+| Transistors, tpLH + tpHL at +-300 mV (ns), fitted               | 0.399 | 0.648 | 0.290  |
 +-----------------------------------------------------------------+-------+-------+--------+
-| Shorter trim reach on transistors (mV)                          | 25.50 | 13.98 | 32.49  |
+| Transistors, tpLH + tpHL at +-150 mV (ns), judged               | 0.485 | 0.849 | 0.347  |
 +-----------------------------------------------------------------+-------+-------+--------+
-| Reach less 4.5 sigma and the systematic offset (mV), at least 0 | 9.29  | 2.30  | 6.15   |
+| Model with the logic, tpLH + tpHL at +-150 mV (ns)              | 0.486 | 0.829 | 0.350  |
++-----------------------------------------------------------------+-------+-------+--------+
+| Model's error (%), at most 10                                   | 0.22  | 2.41  | 0.71   |
++-----------------------------------------------------------------+-------+-------+--------+
+| Code after calibration                                          | -3    | +0    | -6     |
++-----------------------------------------------------------------+-------+-------+--------+
+| Shorter trim reach on transistors (mV)                          | 15.90 | 14.11 | 20.61  |
++-----------------------------------------------------------------+-------+-------+--------+
+| Reach less 4.5 sigma and the systematic offset (mV), at least 0 | -0.75 | 2.71  | -6.56  |
 +-----------------------------------------------------------------+-------+-------+--------+
 
 Limits of the model
 -------------------
 
-The trim is linear in the model. On transistors the first steps of sign 0 are 13 to 23% smaller than those
-of sign 1 and both shrink towards full scale, so the shorter reach is 25.5, 14.0 and 32.5 mV at tt,
-slow and fast, against 33.4, 17.6 and 46.1 mV for 15.5 model steps. The range row therefore takes
-the reach from the transistors, and the model's residual after trim at large codes, where its
-steps are larger than the transistors', is pessimistic.
+The trim is linear on each side of the model. On transistors each side's first step is longer
+than its mean step to full scale (at fast, 1.565 against 1.305 mV on sign 1 and 2.889 against
+2.377 mV on sign 0), so a straight line per side leaves the differences that model_trim_step_mv
+reports at the six codes. The codes between them are not compared, and the range row takes the
+reach from the transistors.
+
+The six trip points fix the offset and the half units only together, so the model's trip point with
+cal high at code 0, where the search starts, is the mean of the trip points at +0 and -0. Where the
+two half units move the trip point by different amounts, the transistors' trip point with cal high
+lies off that mean by half of the difference, and every search trial with it. A wake whose offset
+lies near a decision can then end on a neighbouring code in the model.
 
 The model is symmetric, so its tpLH and tpHL are equal, and only their sum is judged. It has no
 supply current and no wake-up dynamics (self-bias start-up, well settling), so it serves the

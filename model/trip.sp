@@ -2,7 +2,7 @@
 
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/circuits/umbraslicer_analog.spice
+@INCLUDE@
 .csparam level={vdd}
 
 * supplies
@@ -15,7 +15,7 @@ rvref vrefsrc vref 50
 vpad padsrc 0 {vref}
 rpad padsrc pad 50
 
-* controls through kit buffers
+* controls
 ven ensrc 0 {vdd}
 vcal calsrc 0 0
 vsign signsrc 0 {vdd}
@@ -23,16 +23,9 @@ vmag3 mag3src 0 0
 vmag2 mag2src 0 0
 vmag1 mag1src 0 0
 vmag0 mag0src 0 0
-xben en ensrc vddl 0 sg13g2_buf_1
-xbcal cal calsrc vddl 0 sg13g2_buf_1
-xbt4 trim4 signsrc vddl 0 sg13g2_buf_1
-xbt3 trim3 mag3src vddl 0 sg13g2_buf_1
-xbt2 trim2 mag2src vddl 0 sg13g2_buf_1
-xbt1 trim1 mag1src vddl 0 sg13g2_buf_1
-xbt0 trim0 mag0src vddl 0 sg13g2_buf_1
 
-* receiver and its next stage
-xdut pad vref out en cal trim4 trim3 trim2 trim1 trim0 vdd 0 umbraslicer_analog
+* device and its next stage
+@DEVICE@
 cload out 0 50f
 
 .control
@@ -40,19 +33,23 @@ let half = level/2
 
 * Every measure has a name of its own, because a failed measure keeps an old value.
 
-* code +0, then the gains on a fine sweep about its trip point
+* code +0
 dc vpad 0.5 0.7 0.5m
 meas dc trip_plus0 when v(out)=$&half rise=1
 echo "trip_plus0_v = $&trip_plus0"
-let low = trip_plus0 - 4e-3
-let high = trip_plus0 + 4e-3
-dc vpad $&low $&high 0.05m
-let out_slope = deriv(v(out))
-let stage_slope = deriv(v(xdut.so))
-meas dc gain find out_slope when v(out)=$&half rise=1
-meas dc stage_gain find stage_slope when v(out)=$&half rise=1
-echo "gain = $&gain"
-echo "stage_gain = $&stage_gain"
+
+* gains on a fine sweep about that trip point, on transistors only
+if @GAINS@
+  let low = trip_plus0 - 4e-3
+  let high = trip_plus0 + 4e-3
+  dc vpad $&low $&high 0.05m
+  let out_slope = deriv(v(out))
+  let stage_slope = deriv(v(xdut.so))
+  meas dc gain find out_slope when v(out)=$&half rise=1
+  meas dc stage_gain find stage_slope when v(out)=$&half rise=1
+  echo "gain = $&gain"
+  echo "stage_gain = $&stage_gain"
+end
 
 * code +1
 alter vmag0 dc = $&level

@@ -8,9 +8,11 @@ module umbraslicer(pad, vref, out, en, cal, trim4, trim3, trim2, trim1, trim0, v
     electrical stage;
 
     // offset and trim
-    parameter real offset = 0.0;                    // trip point less vref at code 0, half unit off (V)
-    parameter real step = 2e-3 from (0:inf);        // trip point shift of one code (V)
-    parameter real half = 0.5 from [0:1];           // half unit while cal is low (steps)
+    parameter real offset = 0.0;                    // trip point less vref at code 0, half units off (V)
+    parameter real step_plus = 2e-3 from (0:inf);   // trip point rise of one code of sign 1 (V)
+    parameter real step_minus = 2e-3 from (0:inf);  // trip point fall of one code of sign 0 (V)
+    parameter real half_plus = 0.5 from [0:inf);    // sourcing half unit while cal is low (steps of sign 1)
+    parameter real half_minus = 0.5 from [0:inf);   // sinking half unit while cal is low (steps of sign 0)
 
     // gain
     parameter real gain = 300 from (1:inf);         // out against pad at the trip point
@@ -24,7 +26,7 @@ module umbraslicer(pad, vref, out, en, cal, trim4, trim3, trim2, trim1, trim0, v
     parameter real vlogic = 0.02 from (0:inf);      // V
     parameter real vrail = 0.01 from (0:inf);       // V
 
-    real supply, awake, calibrating, sign, magnitude, code, trip, sensed, overdrive, rail, clamp, width, target;
+    real supply, awake, calibrating, positive, magnitude, rise, fall, trip, sensed, overdrive, rail, clamp, width, target;
 
     analog function real high;
         input x, spread;
@@ -41,13 +43,14 @@ module umbraslicer(pad, vref, out, en, cal, trim4, trim3, trim2, trim1, trim0, v
         // controls as logic levels at vdd/2
         awake = high(V(en, vss) - supply/2, vlogic);
         calibrating = high(V(cal, vss) - supply/2, vlogic);
-        sign = 2*high(V(trim4, vss) - supply/2, vlogic) - 1;
+        positive = high(V(trim4, vss) - supply/2, vlogic);
         magnitude = 8*high(V(trim3, vss) - supply/2, vlogic) + 4*high(V(trim2, vss) - supply/2, vlogic)
                     + 2*high(V(trim1, vss) - supply/2, vlogic) + high(V(trim0, vss) - supply/2, vlogic);
 
-        // trip point, with the half unit only while cal is low
-        code = sign*(magnitude + half*(1 - calibrating));
-        trip = V(vref, vss) + offset + step*code;
+        // trip point, each side with its own step and half unit, the half units only while cal is low
+        rise = step_plus*(magnitude + half_plus*(1 - calibrating));
+        fall = step_minus*(magnitude + half_minus*(1 - calibrating));
+        trip = V(vref, vss) + offset + positive*rise - (1 - positive)*fall;
 
         // input mux, the pad only while awake and not calibrating
         sensed = V(vref, vss) + awake*(1 - calibrating)*V(pad, vref);

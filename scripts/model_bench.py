@@ -21,9 +21,17 @@ RECORD = Path("doc/mismatch.rst")
 KIT_OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 
 TRIP_CODES = ("minus15", "minus1", "minus0", "plus0", "plus1", "plus15")
+CODE_NAMES = {"minus15": "-15", "minus1": "-1", "minus0": "-0", "plus0": "+0", "plus1": "+1", "plus15": "+15"}
 FIT_SWINGS = (75, 300)
 JUDGED_SWING = 150
 START = (40e-12, 2e3)
+
+TRIP_TRANSISTORS = ("* controls through kit buffers\n"
+                    "xben en ensrc vddl 0 sg13g2_buf_1\nxbcal cal calsrc vddl 0 sg13g2_buf_1\n"
+                    "xbt4 trim4 signsrc vddl 0 sg13g2_buf_1\nxbt3 trim3 mag3src vddl 0 sg13g2_buf_1\n"
+                    "xbt2 trim2 mag2src vddl 0 sg13g2_buf_1\nxbt1 trim1 mag1src vddl 0 sg13g2_buf_1\n"
+                    "xbt0 trim0 mag0src vddl 0 sg13g2_buf_1\n"
+                    "xdut pad vref out en cal trim4 trim3 trim2 trim1 trim0 vdd 0 umbraslicer_analog")
 
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 ERRORS = re.compile(r"^\s*error|no such variable|no such vector|simulation\(s\) aborted|timestep too small"
@@ -60,32 +68,97 @@ def read_figures(text, names):
     return found
 
 
-def fit_trim(trips, vref):
-    """Fit offset, step and half unit from trip points (V) at codes -15, -1, -0, +0, +1 and +15.
-
-    Returns mV, and the half unit in steps. The offset is the mean of the
-    trip points at +0 and -0 less vref, the step the mean of the steps from
-    +0 to +1 and from -1 to -0, which holds for any half unit, and the reach
-    the distance from the offset's trip point to that at +15 or -15.
-    """
-    missing = [code for code in TRIP_CODES if code not in trips]
+def check_trips(trips):
+    """Refuse a set of trip points (V) that lacks a code, holds a non-number or does not rise with the code."""
+    missing = [CODE_NAMES[code] for code in TRIP_CODES if code not in trips]
     if missing:
         raise BenchError(f"no trip point at code {', '.join(missing)}")
     volts = [trips[code] for code in TRIP_CODES]
-    if not all(math.isfinite(value) for value in volts + [vref]):
-        raise BenchError("trip point or vref not finite")
+    if not all(math.isfinite(value) for value in volts):
+        raise BenchError("trip point not finite")
     if any(later <= earlier for earlier, later in zip(volts, volts[1:])):
-        listing = ", ".join(f"{code} {trips[code] * 1e3:.3f}" for code in TRIP_CODES)
+        listing = ", ".join(f"{CODE_NAMES[code]} {trips[code] * 1e3:.3f}" for code in TRIP_CODES)
         raise BenchError(f"trip points do not rise from code -15 to +15 (mV: {listing})")
 
+
+def fit_trim(trips, vref):
+    """Fit offset, each side's step and half unit from trip points (V) at codes -15, -1, -0, +0, +1 and +15.
+
+    Returns mV, and each half unit in steps of its own side. All six trip
+    points are taken with cal low, so the half units are on and the offset
+    cannot be told apart from them. The offset is therefore the mean of the
+    trip points at +0 and -0 less vref, as in the mismatch record. Where the
+    two half units move the trip point by different amounts, half of the
+    difference goes into the offset, and the six trip points are kept.
+
+    Each side is a straight line in the magnitude. Its step is the slope
+    of the chord from code 0 to code 15 of that sign, and the line runs
+    midway between that chord and its parallel through the trip point at
+    code 1, so that the errors at codes 0, 1 and 15 are equal in size and
+    alternate in sign, the smallest worst error a straight line can give on
+    three codes. The half unit is the line's code-0 point less the offset,
+    in steps. The errors are zero when the steps are even.
+
+    Also returned: the mean of the first steps on the two sides and the
+    half unit in that step, from the trip points at -1, -0, +0 and +1, and
+    the reach from the offset's trip point to +15 and to -15.
+    """
+    check_trips(trips)
+    if not math.isfinite(vref):
+        raise BenchError("vref not finite")
+
+    # take the offset at the middle of the two zeros
     middle = (trips["plus0"] + trips["minus0"]) / 2
+
+    # fit each side's chord and its code-0 point
+    step_plus = (trips["plus15"] - trips["plus0"]) / 15
+    step_minus = (trips["minus0"] - trips["minus15"]) / 15
+    top = (trips["plus0"] + trips["plus1"] - step_plus) / 2
+    bottom = (trips["minus0"] + trips["minus1"] + step_minus) / 2
+    half_plus = (top - middle) / step_plus
+    half_minus = (middle - bottom) / step_minus
+    for name, value in (("sourcing", half_plus), ("sinking", half_minus)):
+        if value < 0:
+            raise BenchError(f"{name} half unit of {value:.3f} steps is negative")
+
+    # keep the mean first step and the reaches
     step = (trips["plus1"] - trips["plus0"] + trips["minus0"] - trips["minus1"]) / 2
     reach_up = trips["plus15"] - middle
     reach_down = middle - trips["minus15"]
-    return {"offset_mv": (middle - vref) * 1e3, "step_mv": step * 1e3,
-            "half_step": (trips["plus0"] - trips["minus0"]) / (2 * step),
+    return {"offset_mv": (middle - vref) * 1e3,
+            "step_plus_mv": step_plus * 1e3, "step_minus_mv": step_minus * 1e3,
+            "half_plus_step": half_plus, "half_minus_step": half_minus,
+            "step_mv": step * 1e3, "half_step": (trips["plus0"] - trips["minus0"]) / (2 * step),
             "reach_up_mv": reach_up * 1e3, "reach_down_mv": reach_down * 1e3,
             "reach_mv": min(reach_up, reach_down) * 1e3}
+
+
+def trim_trips(offset, step_plus, step_minus, half_plus, half_minus, vref):
+    """Return the trip points (V) of the model's equation at the six codes, cal low."""
+    trips = {}
+    for code in TRIP_CODES:
+        magnitude = int(CODE_NAMES[code][1:])
+        if code.startswith("plus"):
+            trips[code] = vref + offset + step_plus * (magnitude + half_plus)
+        else:
+            trips[code] = vref + offset - step_minus * (magnitude + half_minus)
+    return trips
+
+
+def model_trim_step(model, transistors):
+    """Return the largest |model - transistors| over the six codes (mV) and the code where it lies.
+
+    The first of equal largest errors in code order is named.
+    """
+    for name, trips in (("model", model), ("transistor", transistors)):
+        missing = [CODE_NAMES[code] for code in TRIP_CODES if code not in trips]
+        if missing:
+            raise BenchError(f"no {name} trip point at code {', '.join(missing)}")
+        if not all(math.isfinite(trips[code]) for code in TRIP_CODES):
+            raise BenchError(f"{name} trip point not finite")
+    errors = {code: abs(model[code] - transistors[code]) * 1e3 for code in TRIP_CODES}
+    worst = max(TRIP_CODES, key=lambda code: (errors[code], -TRIP_CODES.index(code)))
+    return errors[worst], CODE_NAMES[worst]
 
 
 def trim_margin(reach, offset, sigma, sigmas=mismatch.SIGMAS):
@@ -212,15 +285,20 @@ def main():
 
         # trip points and gains on transistors
         report("trip points at codes -15, -1, -0, +0, +1 and +15 on transistors")
-        log = ngspice(folder, "trip", fill(MODEL_DIR / "trip.sp", common))
+        log = ngspice(folder, "trip", fill(MODEL_DIR / "trip.sp", {
+            **common, "INCLUDE": f".include {root / 'circuits/umbraslicer_analog.spice'}",
+            "DEVICE": TRIP_TRANSISTORS, "GAINS": 1}))
         names = [f"trip_{code}_v" for code in TRIP_CODES] + ["vref_v", "gain", "stage_gain"]
         figures = read_figures(log, names)
-        trim = fit_trim({code: figures[f"trip_{code}_v"] for code in TRIP_CODES}, figures["vref_v"])
+        transistor_trips = {code: figures[f"trip_{code}_v"] for code in TRIP_CODES}
+        vref = figures["vref_v"]
+        trim = fit_trim(transistor_trips, vref)
         gain, stage_gain = figures["gain"], -figures["stage_gain"]
         if not (gain > 1 and stage_gain > 1):
             raise BenchError(f"gains must exceed 1 with so falling as pad rises, not {gain} and {stage_gain}")
-        report(f"offset {trim['offset_mv']:+.3f} mV, step {trim['step_mv']:.3f} mV, half unit"
-               f" {trim['half_step']:.3f} steps, reach {trim['reach_mv']:.2f} mV, gain {gain:.1f},"
+        report(f"offset {trim['offset_mv']:+.3f} mV, steps {trim['step_plus_mv']:.3f} mV (sign 1) and"
+               f" {trim['step_minus_mv']:.3f} mV (sign 0), half units {trim['half_plus_step']:.3f} and"
+               f" {trim['half_minus_step']:.3f} steps, reach {trim['reach_mv']:.2f} mV, gain {gain:.1f},"
                f" stage gain {stage_gain:.2f}")
 
         # delays on transistors
@@ -238,8 +316,10 @@ def main():
         report("transistors: " + ", ".join(f"{transistor[swing]:.4f} ns at +-{swing} mV" for swing in swings))
 
         # fit tau and rout to the delays at +-75 and +-300 mV
-        parameters = {"offset": trim["offset_mv"] * 1e-3, "step": trim["step_mv"] * 1e-3,
-                      "half": trim["half_step"], "gain": gain, "stage_gain": stage_gain}
+        parameters = {"offset": trim["offset_mv"] * 1e-3,
+                      "step_plus": trim["step_plus_mv"] * 1e-3, "step_minus": trim["step_minus_mv"] * 1e-3,
+                      "half_plus": trim["half_plus_step"], "half_minus": trim["half_minus_step"],
+                      "gain": gain, "stage_gain": stage_gain}
         runs = []
 
         def measure(tau, rout):
@@ -259,6 +339,22 @@ def main():
         parameters.update(tau=tau, rout=rout)
         report(f"tau {tau * 1e12:.2f} ps, rout {rout:.0f} ohm after {len(runs)} model runs")
 
+        # run the model's own trip points against the transistors'
+        report("trip points at the same six codes on the model")
+        device = ("n1 pad vref out ensrc calsrc signsrc mag3src mag2src mag1src mag0src vdd 0 umbraslicer_model\n"
+                  f".model umbraslicer_model umbraslicer {model_card(parameters)}")
+        log = ngspice(folder, "model_trip", fill(MODEL_DIR / "trip.sp", {**common, "INCLUDE": "", "DEVICE": device,
+                                                                         "GAINS": 0}))
+        figures = read_figures(log, [f"trip_{code}_v" for code in TRIP_CODES])
+        model_trips = {code: figures[f"trip_{code}_v"] for code in TRIP_CODES}
+        equation = trim_trips(parameters["offset"], parameters["step_plus"], parameters["step_minus"],
+                              parameters["half_plus"], parameters["half_minus"], vref)
+        report(f"model's run against its equation: {model_trim_step(model_trips, equation)[0] * 1e3:.1f} uV at most")
+        trip_error, trip_error_code = model_trim_step(model_trips, transistor_trips)
+        report("model less transistors (mV): " + ", ".join(
+            f"{CODE_NAMES[code]} {(model_trips[code] - transistor_trips[code]) * 1e3:+.3f}" for code in TRIP_CODES)
+               + f"; largest {trip_error:.3f} mV at code {trip_error_code}")
+
         # model with the logic, calibrating, then slicing +-150 mV
         report("model with the logic through d_cosim: calibrating wake, then +-150 mV data")
         log = ngspice(folder, "cosim", fill(MODEL_DIR / "cosim.sp", {
@@ -277,6 +373,11 @@ def main():
     print(f"model_offset_mv = {trim['offset_mv']:.4f}")
     print(f"model_step_mv = {trim['step_mv']:.4f}")
     print(f"model_half_step = {trim['half_step']:.4f}")
+    print(f"model_step_plus_mv = {trim['step_plus_mv']:.4f}")
+    print(f"model_step_minus_mv = {trim['step_minus_mv']:.4f}")
+    print(f"model_half_plus_step = {trim['half_plus_step']:.4f}")
+    print(f"model_half_minus_step = {trim['half_minus_step']:.4f}")
+    print(f"model_trim_step_mv = {trip_error:.4f}")
     print(f"model_gain = {gain:.2f}")
     print(f"model_stage_gain = {stage_gain:.3f}")
     print(f"model_tau_ps = {tau * 1e12:.3f}")

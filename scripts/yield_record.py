@@ -20,9 +20,10 @@ import prbs
 
 TITLE = "Calibration yield on the model"
 HEADER = ("wake", "offset_before_mv", "code", "offset_after_mv", "first_bit_us")
-PARAMETER_ROWS = {"step": "model_step", "half": "model_half_unit", "gain": "model_gain",
-                  "stage_gain": "model_stage_gain", "tau": "model_tau", "rout": "model_rout"}
-SCALES = {"step": 1e-3, "half": 1.0, "gain": 1.0, "stage_gain": 1.0, "tau": 1e-12, "rout": 1e3}
+PARAMETER_FIGURES = {"step_plus": ("model_step_plus_mv", 1e-3), "step_minus": ("model_step_minus_mv", 1e-3),
+                     "half_plus": ("model_half_plus_step", 1.0), "half_minus": ("model_half_minus_step", 1.0),
+                     "gain": ("model_gain", 1.0), "stage_gain": ("model_stage_gain", 1.0),
+                     "tau": ("model_tau_ps", 1e-12), "rout": ("model_rout_kohm", 1e3)}
 DATA_START_NS = 1380.0
 DATA_STOP_NS = 1540.0
 STOP_NS = 1545.0
@@ -50,9 +51,32 @@ def draw_offsets(mean, sigma, count, seed):
     return np.random.default_rng(seed).normal(mean, sigma, count)
 
 
-def model_parameters(values, corner):
-    """Read the model's fitted parameters at a corner from the model bench's spec/values.csv."""
-    return {name: mismatch.read_nominal(values, row, corner) * SCALES[name] for name, row in PARAMETER_ROWS.items()}
+def bench_log(path, corner):
+    """Return the model bench's log at a corner, from its out folder or from its spec/values.csv."""
+    path = Path(path)
+    spec = path.parent if path.name == "values.csv" else path / "spec"
+    return spec / "model" / f"{corner}_vref_{mismatch.VREF}" / "command.log"
+
+
+def model_parameters(path, corner):
+    """Read the model's fitted parameters (SI units, half units in steps) from the model bench's log at a corner.
+
+    The log holds every figure that the bench prints, and values.csv only
+    those that the configuration has rows for.
+    """
+    log = bench_log(path, corner)
+    try:
+        text = log.read_text()
+    except OSError as error:
+        raise YieldError(f"cannot read {log}: {error.strerror or error}") from error
+    figures = model_bench.read_figures(text, [figure for figure, _ in PARAMETER_FIGURES.values()])
+    return {name: figures[figure] * scale for name, (figure, scale) in PARAMETER_FIGURES.items()}
+
+
+def trim_mv(parameters):
+    """Return each side's step (mV) and half unit (steps) from the model's parameters."""
+    return {"step_plus": parameters["step_plus"] * 1e3, "step_minus": parameters["step_minus"] * 1e3,
+            "half_plus": parameters["half_plus"], "half_minus": parameters["half_minus"]}
 
 
 def code_of(levels, vdd):
@@ -75,9 +99,21 @@ def code_text(sign, magnitude):
     return f"{'-' if sign < 0 else ''}{magnitude}"
 
 
-def offset_after(offset, step, half, sign, magnitude):
-    """Return the model's offset after trim (mV) with the half unit on, as cal is low."""
-    return offset + step * sign * (magnitude + half)
+def trial(offset, trim, sign, magnitude):
+    """Return the model's trip point less vref (mV) at a code, half units off as while cal is high.
+
+    trim holds step_plus and step_minus (mV). The magnitude may be
+    fractional, which offset_after uses for the half unit.
+    """
+    if sign > 0:
+        return offset + trim["step_plus"] * magnitude
+    return offset - trim["step_minus"] * magnitude
+
+
+def offset_after(offset, trim, sign, magnitude):
+    """Return the model's offset after trim (mV) with the sign's own half unit on, as cal is low."""
+    half = trim["half_plus"] if sign > 0 else trim["half_minus"]
+    return trial(offset, trim, sign, magnitude + half)
 
 
 def wake_block(name):
@@ -92,18 +128,18 @@ def wake_block(name):
         f"wrdata {name}.dat v(out) v(ready) v(en)"])
 
 
-def search(offset, step):
+def search(offset, trim):
     """Return (sign, magnitude) of the logic's search worked through on the model's equation.
 
     The sign is decided at code 0 and each magnitude bit from 8 down to 1
     is kept while the trip point stays on the sign's side of vref, all with
-    the half unit off, as while cal is high.
+    the half units off, as while cal is high.
     """
     above = offset < 0
     sign = 1 if above else -1
     magnitude = 0
     for bit in (8, 4, 2, 1):
-        if (offset + step * sign * (magnitude | bit) < 0) == above:
+        if (trial(offset, trim, sign, magnitude | bit) < 0) == above:
             magnitude |= bit
     return sign, magnitude
 
@@ -154,7 +190,7 @@ def run_batch(folder, header, parameters, vdd, wakes, root):
         record = folder / f"{name}.dat"
         first = first_bit_us(record, vdd)
         record.unlink()
-        after = offset_after(offset, parameters["step"] * 1e3, parameters["half"], sign, magnitude)
+        after = offset_after(offset, trim_mv(parameters), sign, magnitude)
         rows.append((index, offset, code_text(sign, magnitude), after, first))
     return rows
 
@@ -162,9 +198,8 @@ def run_batch(folder, header, parameters, vdd, wakes, root):
 def run(args):
     root = Path.cwd()
     bench = Path(args.bench)
-    values = bench / "spec/values.csv"
     header = bench / "spec/model" / f"{args.corner}_vref_{mismatch.VREF}" / "header.spice"
-    for path in (values, header, model_bench.OSDI, model_bench.COSIM_LIBRARY, TEMPLATE, LOGIC):
+    for path in (bench_log(bench, args.corner), header, model_bench.OSDI, model_bench.COSIM_LIBRARY, TEMPLATE, LOGIC):
         if not Path(path).is_file():
             raise YieldError(f"{path} is missing")
     supplies = [line.split("=", 1)[1] for line in header.read_text().splitlines() if line.startswith(".param vdd=")]
@@ -173,7 +208,7 @@ def run(args):
     vdd = float(supplies[0])
 
     # parameters, and offsets from the mismatch record
-    parameters = model_parameters(values, args.corner)
+    parameters = model_parameters(bench, args.corner)
     record = mismatch.read_record(args.record)
     if args.corner not in record:
         raise YieldError(f"{args.record} has no corner {args.corner}")
@@ -261,24 +296,24 @@ def summarise(rows):
             "no_first_bit": sum(row["first_bit_us"] is None for row in rows), "failures": failures}
 
 
-def nearest_trial(offset, step):
+def nearest_trial(offset, trim):
     """Return the smallest distance (mV) of a trial's trip point from vref in the search."""
     above = offset < 0
     sign = 1 if above else -1
     magnitude, nearest = 0, abs(offset)
     for bit in (8, 4, 2, 1):
-        trip = offset + step * sign * (magnitude | bit)
+        trip = trial(offset, trim, sign, magnitude | bit)
         nearest = min(nearest, abs(trip))
         if (trip < 0) == above:
             magnitude |= bit
     return nearest
 
 
-def disagreements(rows, step):
+def disagreements(rows, trim):
     """Return the rows whose code differs from the search worked through on the model's equation."""
     found = []
     for row in rows:
-        sign, magnitude = search(row["offset_before_mv"], step)
+        sign, magnitude = search(row["offset_before_mv"], trim)
         if row["code"] != code_text(sign, magnitude):
             found.append(row)
     return found
@@ -302,21 +337,24 @@ def document(results, command, parameters=()):
     lines = [TITLE, "=" * len(TITLE), "",
              "Each wake is one instance of the behavioural model with its input offset drawn from a normal",
              "distribution with the mean and sigma of the mismatch record at that corner (fixed seed). The",
-             "model's step, half unit, gain and delay parameters come from the model bench, which the yield",
-             "target runs first at each corner, and are read from the values it writes. The logic calibrates",
-             "the model through d_cosim with a 20 MHz clock, and PRBS7 data runs on the pad from 1380 to",
-             "1540 ns. The deck drives the model straight from the logic's bridges, without the kit buffers",
-             "of the model bench.", "",
+             "model's steps and half units of both signs, its gain and its delay parameters come from the",
+             "model bench, which the yield target runs first at each corner, and are read from the figures it",
+             "prints. The logic calibrates the model through d_cosim with a 20 MHz clock, and PRBS7 data runs",
+             "on the pad from 1380 to 1540 ns. The deck drives the model straight from the logic's bridges,",
+             "without the kit buffers of the model bench.", "",
              "The offset after trim comes from the model's own equation with the final code and the half unit",
-             "on. The first-bit time runs from en to the sampling point of the first bit after ready from which",
-             f"every bit is right to the end of the data, at least {TAIL_BITS} bits. The record was made with::",
+             "of its sign on. The first-bit time runs from en to the sampling point of the first bit after",
+             f"ready from which every bit is right to the end of the data, at least {TAIL_BITS} bits. The record",
+             "was made with::",
              "", f"    {command}", "",
              "This file is generated by scripts/yield_record.py. Do not edit it.", ""]
     if parameters:
         lines += ["Model parameters", "----------------", "",
                   "The model bench fitted these from the extracted core and the schematic blocks at each corner.", ""]
-        lines += table(["Corner", "Step (mV)", "Half unit (steps)", "Gain", "Stage gain", "tau (ps)", "rout (kohm)"],
-                       [[corner, f"{values['step'] * 1e3:.4f}", f"{values['half']:.4f}", f"{values['gain']:.1f}",
+        lines += table(["Corner", "Step, sign 1 (mV)", "Step, sign 0 (mV)", "Half unit, sign 1 (steps)",
+                        "Half unit, sign 0 (steps)", "Gain", "Stage gain", "tau (ps)", "rout (kohm)"],
+                       [[corner, f"{values['step_plus'] * 1e3:.4f}", f"{values['step_minus'] * 1e3:.4f}",
+                         f"{values['half_plus']:.4f}", f"{values['half_minus']:.4f}", f"{values['gain']:.1f}",
                          f"{values['stage_gain']:.2f}", f"{values['tau'] * 1e12:.2f}", f"{values['rout'] * 1e-3:.3f}"]
                         for corner, values in parameters])
         lines.append("")
@@ -343,19 +381,19 @@ def document(results, command, parameters=()):
     if checked:
         lines += ["", "Check against the search", "------------------------", "",
                   "Each wake's code is compared with the logic's search worked through on the model's equation",
-                  "with the same offset and step. A code that differs points at the simulation, or at a decision",
+                  "with the same offset and steps. A code that differs points at the simulation, or at a decision",
                   "taken with the trip point within microvolts of vref.", ""]
         lines += table(["Corner", "Wakes", "Codes that differ"],
                        [[corner, result["wakes"], len(result["disagreements"])] for corner, result in checked])
         differing = [(corner, row) for corner, result in checked for row in result["disagreements"]]
         if differing:
             lines.append("")
-            steps = {corner: values["step"] * 1e3 for corner, values in parameters}
+            trims = {corner: trim_mv(values) for corner, values in parameters}
             lines += table(["Corner", "Wake", "Before (mV)", "Code", "Search's code", "After (mV)", "Nearest trial (uV)"],
                            [[corner, row["wake"], f"{row['offset_before_mv']:+.4f}", row["code"],
-                             code_text(*search(row["offset_before_mv"], steps[corner])),
+                             code_text(*search(row["offset_before_mv"], trims[corner])),
                              f"{row['offset_after_mv']:+.3f}",
-                             f"{1e3 * nearest_trial(row['offset_before_mv'], steps[corner]):.1f}"]
+                             f"{1e3 * nearest_trial(row['offset_before_mv'], trims[corner]):.1f}"]
                             for corner, row in differing])
     lines += ["", "Failures", "--------", ""]
     failed = [(corner, row) for corner, result in results for row in result["failures"]]
@@ -392,7 +430,7 @@ def main(argv=None):
     writer.add_argument("--command-line", required=True, help="command quoted in the record")
     writer.add_argument("--output", required=True)
     writer.add_argument("--parameters", action="append", default=[], metavar="CORNER=VALUES_CSV",
-                        help="the model bench's values at a corner, for the table of parameters")
+                        help="the model bench's spec/values.csv at a corner, whose run log gives the table of parameters")
     args = parser.parse_args(argv)
 
     try:
@@ -404,15 +442,15 @@ def main(argv=None):
         for item in args.parameters:
             corner, path = mismatch.corner_item(item)
             parameters.append((corner, model_parameters(path, corner)))
-        steps = {corner: values["step"] * 1e3 for corner, values in parameters}
+        trims = {corner: trim_mv(values) for corner, values in parameters}
         results = []
         for item in args.tables:
             corner, path = mismatch.corner_item(item, "CSV")
             report(f"reading {path}")
             rows = read_table(path)
             result = summarise(rows)
-            if corner in steps:
-                result["disagreements"] = disagreements(rows, steps[corner])
+            if corner in trims:
+                result["disagreements"] = disagreements(rows, trims[corner])
                 report(f"{corner}: {len(result['disagreements'])} codes differ from the search on the model's equation")
             results.append((corner, result))
         Path(args.output).write_text(document(results, args.command_line, parameters))

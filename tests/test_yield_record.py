@@ -9,10 +9,14 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import model_bench  # noqa: E402
 import yield_record  # noqa: E402
 from yield_record import YieldError  # noqa: E402
 
 VDD = 1.2
+EVEN = {"step_plus": 2.0, "step_minus": 2.0, "half_plus": 0.5, "half_minus": 0.5}
+UNEVEN = {"step_plus": 1.0, "step_minus": 1.7, "half_plus": 0.75, "half_minus": 0.45}
+SWAPPED = {"step_plus": 1.7, "step_minus": 1.0, "half_plus": 0.45, "half_minus": 0.75}
 
 
 def table_file(path, rows):
@@ -48,9 +52,17 @@ def test_code_of_known_answer():
 
 def test_offset_after_known_answer():
     # +5 mV trimmed by code -2 with a 2 mV step and the half unit on: 5 - 2 x 2.5
-    assert yield_record.offset_after(5.0, 2.0, 0.5, -1, 2) == pytest.approx(0.0)
-    assert yield_record.offset_after(-1.0, 1.1, 0.5, 1, 0) == pytest.approx(-0.45)
-    assert yield_record.offset_after(-1.0, 1.1, 0.5, -1, 0) == pytest.approx(-1.55)
+    assert yield_record.offset_after(5.0, EVEN, -1, 2) == pytest.approx(0.0)
+    assert yield_record.offset_after(-1.0, {**EVEN, "step_plus": 1.1}, 1, 0) == pytest.approx(-0.45)
+    assert yield_record.offset_after(-1.0, {**EVEN, "step_minus": 1.1}, -1, 0) == pytest.approx(-1.55)
+
+
+def test_offset_after_takes_the_sign_s_own_step_and_half_unit():
+    # sign 1: 1.0 x (3 + 0.75), sign 0: 1.7 x (3 + 0.45)
+    assert yield_record.offset_after(-4.0, UNEVEN, 1, 3) == pytest.approx(-0.25)
+    assert yield_record.offset_after(6.0, UNEVEN, -1, 3) == pytest.approx(0.135)
+    assert yield_record.offset_after(-4.0, SWAPPED, 1, 3) == pytest.approx(-4.0 + 1.7 * 3.45)
+    assert yield_record.offset_after(6.0, SWAPPED, -1, 3) == pytest.approx(6.0 - 1.0 * 3.75)
 
 
 def test_wake_block_names_its_measures():
@@ -62,20 +74,31 @@ def test_wake_block_names_its_measures():
 
 def test_search_known_answer():
     # +5 mV with a 2 mV step: sign 0, then 8 and 4 dropped, 2 kept (trip at +1 mV), 1 dropped (-1 mV)
-    assert yield_record.search(5.0, 2.0) == (-1, 2)
-    assert yield_record.search(-5.0, 2.0) == (1, 2)
-    assert yield_record.search(0.5, 2.0) == (-1, 0)
-    assert yield_record.search(-0.5, 2.0) == (1, 0)
-    assert yield_record.search(7.3, 1.0) == (-1, 7)
-    assert yield_record.search(40.0, 2.0) == (-1, 15)
-    assert yield_record.search(-40.0, 2.0) == (1, 15)
+    assert yield_record.search(5.0, EVEN) == (-1, 2)
+    assert yield_record.search(-5.0, EVEN) == (1, 2)
+    assert yield_record.search(0.5, EVEN) == (-1, 0)
+    assert yield_record.search(-0.5, EVEN) == (1, 0)
+    assert yield_record.search(7.3, {**EVEN, "step_minus": 1.0}) == (-1, 7)
+    assert yield_record.search(40.0, EVEN) == (-1, 15)
+    assert yield_record.search(-40.0, EVEN) == (1, 15)
+
+
+def test_search_uses_the_sign_s_own_step():
+    # +6.3 mV keeps 3 steps of 1.7 mV (1.2 mV left) or 6 of 1.0 mV (0.3 mV left), and -6.3 mV the same on sign 1
+    assert yield_record.search(6.3, UNEVEN) == (-1, 3)
+    assert yield_record.search(6.3, SWAPPED) == (-1, 6)
+    assert yield_record.search(-6.3, UNEVEN) == (1, 6)
+    assert yield_record.search(-6.3, SWAPPED) == (1, 3)
 
 
 def test_nearest_trial_known_answer():
     # +5 mV, 2 mV step: trials at 5, 5-16, 5-8, 5-4 = +1 (kept), 5-6 = -1
-    assert yield_record.nearest_trial(5.0, 2.0) == pytest.approx(1.0)
-    assert yield_record.nearest_trial(-4.53, 1.1325) == pytest.approx(0.0, abs=1e-9)
-    assert yield_record.nearest_trial(0.3, 2.0) == pytest.approx(0.3)
+    assert yield_record.nearest_trial(5.0, EVEN) == pytest.approx(1.0)
+    assert yield_record.nearest_trial(-4.53, {**EVEN, "step_plus": 1.1325}) == pytest.approx(0.0, abs=1e-9)
+    assert yield_record.nearest_trial(0.3, EVEN) == pytest.approx(0.3)
+    # +6.3 mV, 1.7 mV down: trials at 6.3, -7.3, -0.5, 2.9 (kept), 1.2; 1.0 mV down: 6.3, -1.7, 2.3, 0.3, -0.7
+    assert yield_record.nearest_trial(6.3, UNEVEN) == pytest.approx(0.5)
+    assert yield_record.nearest_trial(6.3, SWAPPED) == pytest.approx(0.3)
 
 
 def test_disagreements_with_the_search():
@@ -83,7 +106,52 @@ def test_disagreements_with_the_search():
             {"wake": 2, "offset_before_mv": 0.5, "code": "15", "offset_after_mv": 31.5, "first_bit_us": 1.1},
             {"wake": 3, "offset_before_mv": -0.5, "code": "0", "offset_after_mv": 0.5, "first_bit_us": 1.1},
             {"wake": 4, "offset_before_mv": 0.5, "code": "0", "offset_after_mv": 1.5, "first_bit_us": 1.1}]
-    assert [row["wake"] for row in yield_record.disagreements(rows, 2.0)] == [2, 4]
+    assert [row["wake"] for row in yield_record.disagreements(rows, EVEN)] == [2, 4]
+    uneven = [{"wake": 1, "offset_before_mv": 6.3, "code": "-3", "offset_after_mv": 0.435, "first_bit_us": 1.1},
+              {"wake": 2, "offset_before_mv": -6.3, "code": "6", "offset_after_mv": 0.45, "first_bit_us": 1.1}]
+    assert yield_record.disagreements(uneven, UNEVEN) == []
+    assert [row["wake"] for row in yield_record.disagreements(uneven, SWAPPED)] == [1, 2]
+
+
+# Model parameters
+
+FIGURES = {"model_step_plus_mv": 1.0151, "model_step_minus_mv": 1.6687, "model_half_plus_step": 0.757,
+           "model_half_minus_step": 0.4774, "model_gain": 357.15, "model_stage_gain": 17.852, "model_tau_ps": 22.094,
+           "model_rout_kohm": 2.0025}
+
+
+def bench_folder(root, corner="tt", figures=FIGURES):
+    folder = root / "model_tt"
+    log = folder / "spec" / "model" / f"{corner}_vref_0.6" / "command.log"
+    log.parent.mkdir(parents=True)
+    lines = ["model: tt: sigma 2.49 mV", "model_step_mv = 1.5650"] + [f"{name} = {value}" for name, value in figures.items()]
+    log.write_text("\n".join(lines) + "\n")
+    (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
+    return folder
+
+
+def test_model_parameters_known_answer(tmp_path):
+    folder = bench_folder(tmp_path)
+    for path in (folder, folder / "spec" / "values.csv"):
+        parameters = yield_record.model_parameters(path, "tt")
+        assert parameters["step_plus"] == pytest.approx(1.0151e-3)
+        assert parameters["step_minus"] == pytest.approx(1.6687e-3)
+        assert parameters["half_plus"] == pytest.approx(0.757)
+        assert parameters["half_minus"] == pytest.approx(0.4774)
+        assert parameters["tau"] == pytest.approx(22.094e-12)
+        assert parameters["rout"] == pytest.approx(2002.5)
+    assert yield_record.trim_mv(parameters) == pytest.approx({"step_plus": 1.0151, "step_minus": 1.6687,
+                                                             "half_plus": 0.757, "half_minus": 0.4774})
+
+
+def test_model_parameters_fail_on_bad_input(tmp_path):
+    with pytest.raises(YieldError):
+        yield_record.model_parameters(bench_folder(tmp_path / "corner"), "fast")
+    missing = {name: value for name, value in FIGURES.items() if name != "model_half_minus_step"}
+    with pytest.raises(model_bench.BenchError):
+        yield_record.model_parameters(bench_folder(tmp_path / "missing", figures=missing), "tt")
+    with pytest.raises(model_bench.BenchError):
+        yield_record.model_parameters(bench_folder(tmp_path / "garbled", figures={**FIGURES, "model_gain": "3x"}), "tt")
 
 
 # Tables and the record
