@@ -1,6 +1,7 @@
 # slicer_core layout
 
 # device sizes: type, width of a finger (um), fingers, and a gate length (um) where it is not the minimum
+# A trim unit's entry gives one unit's fingers, and the arrays below repeat it by the bit weights.
 array set size {
     tailp       {pmos 2.0 36}
     tailn       {nmos 2.0 24}
@@ -13,20 +14,22 @@ array set size {
     pullp       {pmos 0.5 1}
     pulln       {nmos 0.5 1}
     clamp       {pmos 0.3 1}
-    punit       {pmos 1.5 2}
-    phalf       {pmos 1.2 1}
-    nunit       {nmos 0.8 2}
-    nhalf       {nmos 0.64 1}
-    pswitch3    {pmos 1.8 4}
-    pswitch2    {pmos 1.8 2}
-    pswitch1    {pmos 0.9 2}
-    pswitch0    {pmos 0.9 1}
-    pswitchh    {pmos 0.45 1}
-    nswitch3    {nmos 0.8 1}
-    nswitch2    {nmos 0.4 1}
+    punit       {pmos 0.3 2 0.18}
+    phalf       {pmos 0.3 1 0.18}
+    nunit       {nmos 0.65 2}
+    nhalf       {nmos 0.65 1}
+    cascode     {nmos 0.18 2 0.2}
+    cascodeh    {nmos 0.18 1 0.2}
+    pswitch3    {pmos 0.6 1}
+    pswitch2    {pmos 0.3 1}
+    pswitch1    {pmos 0.2 1}
+    pswitch0    {pmos 0.15 1}
+    pswitchh    {pmos 0.15 1}
+    nswitch3    {nmos 0.6 1}
+    nswitch2    {nmos 0.3 1}
     nswitch1    {nmos 0.2 1}
-    nswitch0    {nmos 0.15 1}
-    nswitchh    {nmos 0.15 1}
+    nswitch0    {nmos 0.15 1 0.25}
+    nswitchh    {nmos 0.15 1 0.4}
     dpull       {pmos 0.3 1}
     gatep       {pmos 0.3 1}
     gaten       {nmos 0.3 1}
@@ -34,6 +37,16 @@ array set size {
     slown       {nmos 0.3 1 4.0}
 }
 set length 0.13
+set weights {3 8 2 4 1 2 0 1}
+
+# check widths against the generator's grid
+# The generator centres a device, so it draws widths on a 10 nm grid only.
+foreach key [array names size] {
+    set width [lindex $size($key) 1]
+    if {abs($width * 100 - round($width * 100)) > 1e-6} {
+        error "slicer_core: $key is $width um wide, off the generator's 10 nm grid"
+    }
+}
 
 set out_dir [expr {[info exists ::env(LAYOUT_DIR)] ? $::env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out_dir
@@ -44,8 +57,10 @@ set via_end 0.145
 set row_left 1.6
 set tie_x 0.6
 
-# Each entry of a row is {size name gate {nets of the stripes, left to right}}, or {space width}.
+# Each entry of a row is {size name gate {nets of the stripes, left to right}}, {space width}, or {share}.
 # A stripe net written *NAME is joined on Metal1 to the stripe written ~NAME, and neither gets a stub.
+# After {share} the next device starts on the last stripe of the one before, so the two share that
+# diffusion strip.
 
 proc alternate {first second fingers} {
     set nets {}
@@ -57,115 +72,130 @@ proc alternate {first second fingers} {
 
 proc fingers {key} { lindex $::size($key) 2 }
 
-# trim fingers in one array a side, a unit being two fingers about its own drain stripe, interleaved
-# about the weight-1 unit
-set sourcing {3 2 3 1 3 2 3 0 3 2 3 1 3 2 3}
-set sinking {3 2 3 1 3 2 3 0 3 2 3 1 3 2 3}
-proc trim_array {unit slots source prefix} {
-    lassign $::size($unit) type width count
-    if {$count != 2} { error "slicer_core: $unit must be drawn as two fingers" }
-    set ::size(${unit}s) [list $type $width [expr {2 * [llength $slots]}]]
-    set nets [list $source]
-    foreach bit $slots { lappend nets $prefix$bit $source }
-    return $nets
+# unit arrays, interleaved about the weight-1 unit
+# In the stripe lists s is the common source, a digit a bit's drain and h the half unit's drain. The
+# fingers on both sides of a drain stripe make one unit, and the half unit, one finger of a unit, takes
+# the end stripe.
+set sourcing {h s 3 s 2 s 3 s 1 s 3 s 2 s 3 s 0 s 3 s 2 s 3 s 1 s 3 s 2 s 3 s}
+set sinking {h s 3 s 2 s 3 s 1 s 3 s 2 s 3 s 0 s 3 s 2 s 3 s 1 s 3 s 2 s 3 s}
+proc unit_array {unit half stripes name gate source drain} {
+    if {[lreplace $::size($half) 2 2] ne [lreplace $::size($unit) 2 2] || [fingers $half] != 1} {
+        error "slicer_core: the arrays draw $half as one finger of $unit"
+    }
+    set nets [lmap stripe $stripes { expr {$stripe eq "s" ? $source : "$drain$stripe"} }]
+    set ::size(${unit}_array) [lreplace $::size($unit) 2 2 [expr {[llength $stripes] - 1}]]
+    list ${unit}_array $name $gate $nets
 }
-set size(pdummy) [list pmos [lindex $size(punit) 1] 1]
-set size(ndummy) [list nmos [lindex $size(nunit) 1] 1]
+set size(pdummy) [lreplace $size(punit) 2 2 1]
+set size(ndummy) [lreplace $size(nunit) 2 2 1]
 
-# logic nmos row, in the substrate, with the self-bias switches and pull first
-# Each inverter of the sinking side sits after its NAND.
-set row_ln {}
-lappend row_ln [list tgnn xtgnn en {sbt ng}]
-lappend row_ln [list tgpn xtgpn en {sbt pg}]
-lappend row_ln [list pulln xpulln enb {ng vss}]
-lappend row_ln [list gaten xsignb_n sign {signb vss}]
-lappend row_ln [list gaten xcalb_n cal {calb vss}]
+# steering gates, {name a b c y}
+# The sourcing side's NAND3s drive its switch gates and are the slow kind. The sinking side's are small and
+# each is followed by a slow inverter.
 set nands {
-    xs3 m3 sign sn3b   xb3 m3 signb sp3b   xs2 m2 sign sn2b   xb2 m2 signb sp2b
-    xs1 m1 sign sn1b   xb1 m1 signb sp1b   xs0 m0 sign sn0b   xb0 m0 signb sp0b
-    xsh calb sign snhb xbh calb signb sphb
+    xs3 m3 sign en sp3b    xb3 m3 signb en sn3b    xs2 m2 sign en sp2b    xb2 m2 signb en sn2b
+    xs1 m1 sign en sp1b    xb1 m1 signb en sn1b    xs0 m0 sign en sp0b    xb0 m0 signb en sn0b
+    xsh calb sign en sphb  xbh calb signb en snhb
 }
-# The sourcing side's NANDs drive its switch gates and are the slow kind, as the sinking side's inverters are.
-proc steering_size {gate type} { expr {[string index $gate 1] eq "b" ? "slow$type" : "gate$type"} }
+proc steering_size {gate type} { expr {[string index $gate 1] eq "s" ? "slow$type" : "gate$type"} }
 proc inverter_of {gate y} {
-    if {[string index $gate 1] ne "s"} { return "" }
+    if {[string index $gate 1] ne "b"} { return "" }
     list xi[string index $gate 2] [string range $y 0 end-1]
 }
-foreach {gate a b y} $nands {
-    set key [steering_size $gate n]
-    lappend row_ln [list $key ${gate}_na $a [list $y *${gate}_mid]]
-    lappend row_ln [list $key ${gate}_nb $b [list ~${gate}_mid vss]]
+
+# logic gates, {nmos entries} {pmos entries} a group, with the self-bias switches and pull first
+# Each NAND3 is a series stack of three devices joined on Metal1, and each inverter sits after its NAND3.
+set logic {}
+lappend logic {{tgnn xtgnn en {sbt ng}}} {{tgnp xtgnp enb {sbt ng}}}
+lappend logic {{tgpn xtgpn en {sbt pg}}} {{tgpp xtgpp enb {sbt pg}}}
+lappend logic {{pulln xpulln enb {ng vss}}} {{pullp xpullp en {pg vdd}}}
+lappend logic {{gaten xsignb_n sign {signb vss}}} {{gatep xsignb_p sign {signb vdd}}}
+lappend logic {{gaten xcalb_n cal {calb vss}}} {{gatep xcalb_p cal {calb vdd}}}
+foreach {gate a b c y} $nands {
+    set nmos_key [steering_size $gate n]
+    set pmos_key [steering_size $gate p]
+    set nmos [list [list $nmos_key ${gate}_na $a [list $y *${gate}_mid1]] \
+        [list $nmos_key ${gate}_nb $b [list ~${gate}_mid1 *${gate}_mid2]] \
+        [list $nmos_key ${gate}_nc $c [list ~${gate}_mid2 vss]]]
+    set pmos [list [list $pmos_key ${gate}_pa $a [list vdd $y]] \
+        [list $pmos_key ${gate}_pb $b [list $y vdd]] \
+        [list $pmos_key ${gate}_pc $c [list vdd $y]]]
     lassign [inverter_of $gate $y] inverter output
     if {$inverter ne ""} {
-        lappend row_ln [list slown ${inverter}_n $y [list $output vss]]
+        lappend nmos [list slown ${inverter}_n $y [list $output vss]]
+        lappend pmos [list slowp ${inverter}_p $y [list $output vdd]]
     }
+    lappend logic $nmos $pmos
 }
 
-# logic pmos row with its well at vdd, with the self-bias switches and pull first
-set row_lp {}
-lappend row_lp [list tgnp xtgnp enb {sbt ng}]
-lappend row_lp [list tgpp xtgpp enb {sbt pg}]
-lappend row_lp [list pullp xpullp en {pg vdd}]
-lappend row_lp [list gatep xsignb_p sign {signb vdd}]
-lappend row_lp [list gatep xcalb_p cal {calb vdd}]
-foreach {gate a b y} $nands {
-    set key [steering_size $gate p]
-    lappend row_lp [list $key ${gate}_pa $a [list vdd $y]]
-    lappend row_lp [list $key ${gate}_pb $b [list $y vdd]]
-    lassign [inverter_of $gate $y] inverter output
-    if {$inverter ne ""} {
-        lappend row_lp [list slowp ${inverter}_p $y [list $output vdd]]
+# switches onto so, in groups that share one so strip
+# Two switches can share a strip only while neither is wider than the other's contact strip (0.3 um at
+# least), because the narrower one's gate contact otherwise comes within 0.07 um of the wider one's
+# diffusion (Gat.d).
+set switch_groups {3 {2 1} {0 h}}
+proc switch_row {type prefix} {
+    set entries {}
+    foreach group $::switch_groups {
+        lassign $group left right
+        set gate [expr {$type eq "p" ? "sp${left}b" : "sn$left"}]
+        lappend entries [list ${type}switch$left xs$type$left $gate [list $prefix$left so]]
+        if {$right eq ""} continue
+        set gate [expr {$type eq "p" ? "sp${right}b" : "sn$right"}]
+        lappend entries {share}
+        lappend entries [list ${type}switch$right xs$type$right $gate [list so $prefix$right]]
     }
+    return $entries
 }
 
-# stage nmos row, in the substrate: the sinking side's switches, its fingers between dummies, then the
-# pair as ABBA and the tail
+# stage nmos row, in the substrate: the sinking tails between dummies, the devices at vref a bit each,
+# the switches, then the pair as ABBA and the tail
 set row_n {}
-foreach bit {3 2 1 0 h} {
-    lappend row_n [list nswitch$bit xsn$bit sn$bit [list sb e$bit]]
-}
 lappend row_n [list ndummy xdummy_nl vss {vss vss}]
-lappend row_n [list nhalf xnh vref {eh ns}]
-lappend row_n [list nunits xnunits vref [trim_array nunit $sinking ns e]]
+lappend row_n [unit_array nunit nhalf $sinking xntail ng vss c]
 lappend row_n [list ndummy xdummy_nr vss {vss vss}]
+foreach {bit weight} $weights {
+    set size(cascode$bit) [lreplace $size(cascode) 2 2 [expr {$weight * [fingers cascode]}]]
+    lappend row_n [list cascode$bit xn${bit}_cascode vref [alternate c$bit e$bit [fingers cascode$bit]]]
+}
+lappend row_n [list cascodeh xnh_cascode vref [alternate ch eh [fingers cascodeh]]]
+lappend row_n {*}[switch_row n e]
 foreach {device gate drain} {xbiasn_a inm sb xsign_a inp so xsign_b inp so xbiasn_b inm sb} {
     lappend row_n [list pairn $device $gate [alternate ns $drain [fingers pairn]]]
 }
 lappend row_n [list tailn xtailn ng [alternate ns vss [fingers tailn]]]
 
-# stage pmos row, in nw: the sourcing side's switches, its fingers between dummies, then the pair as ABBA
-# and the tail
+# stage pmos row, in nw: the sourcing units between dummies, the switches, then the pair as ABBA and
+# the tail
 # The dummies are tied to nw, which keeps their junctions unbiased.
-# The wide switches have sb on their inner stripes.
 set row_p {}
-foreach bit {3 2 1 0 h} {
-    lappend row_p [list pswitch$bit xsp$bit sp${bit}b [alternate d$bit sb [fingers pswitch$bit]]]
-}
 lappend row_p [list pdummy xdummy_pl nw {nw nw}]
-lappend row_p [list phalf xph vref {dh ps}]
-lappend row_p [list punits xpunits vref [trim_array punit $sourcing ps d]]
+lappend row_p [unit_array punit phalf $sourcing xpunit pg vdd d]
 lappend row_p [list pdummy xdummy_pr nw {nw nw}]
+lappend row_p {*}[switch_row p d]
 foreach {device gate drain} {xbiasp_a inm sb xsigp_a inp so xsigp_b inp so xbiasp_b inm sb} {
     lappend row_p [list pairp $device $gate [alternate ps $drain [fingers pairp]]]
 }
 lappend row_p [list tailp xtailp pg [alternate ps vdd [fingers tailp]]]
 
-# middle row, in a well at vdd between the stage rows: the sourcing side's sleep pulls, and the clamp
-# (placed later)
+# middle row, in a well at vdd between the stage rows: the sourcing side's sleep pulls and the clamp,
+# both placed later
 set row_middle {}
 foreach bit {3 2 1 0 h} {
     lappend row_middle [list dpull xpd$bit en [list d$bit vdd]]
 }
 
 # rows from the bottom, with the net and layers of each row's tie strip
-set rows {row_ln row_lp row_n row_middle row_p}
-array set tie_net {row_ln vss row_lp vdd row_n vss row_p nw row_middle vdd}
-array set tie_type {row_ln {psd psc} row_lp {nsd nsc} row_n {psd psc} row_p {nsd nsc} row_middle {nsd nsc}}
-array set well {row_ln "" row_lp vdd row_n "" row_p nw row_middle vdd}
+# The logic takes two row pairs, the upper pair mirrored so that both pmos rows share one well at vdd.
+set rows {row_ln row_lp row_lp_upper row_ln_upper row_n row_middle row_p}
+array set tie_net {row_ln vss row_lp vdd row_lp_upper vdd row_ln_upper vss row_n vss row_p nw row_middle vdd}
+array set tie_type {row_ln {psd psc} row_lp {nsd nsc} row_lp_upper {nsd nsc} row_ln_upper {psd psc}
+    row_n {psd psc} row_p {nsd nsc} row_middle {nsd nsc}}
+array set well {row_ln "" row_lp vdd row_lp_upper vdd row_ln_upper "" row_n "" row_p nw row_middle vdd}
 
 # Tracks and trunks of these nets keep the neighbouring track or slot free, to keep their
-# coupling to other nets low. so keeps two, because its load sets the delay.
-set guarded {so sb sbt pg ng inp inm ps ns}
+# coupling to other nets low. so keeps two, because its load sets the delay. The sourcing drain nodes
+# are guarded as well, because a positive code joins each of them to so.
+set guarded {so sb sbt pg ng inp inm ps ns d3 d2 d1 d0 dh}
 proc guard_of {net} { expr {$net eq "so" ? 2 : ($net in $::guarded ? 1 : 0)} }
 
 # Other trunks keep six slots (2.5 um) from the trunk of so, because the extraction still gives about
@@ -217,22 +247,85 @@ proc gate_x {key centre} {
     expr {$centre + ($count % 2 ? 0.0 : [finger_pitch $key] / 2.0)}
 }
 
+# split the logic into two row pairs of about equal width
+proc entries_width {entries} {
+    set width 0.0
+    foreach entry $entries { set width [expr {$width + 2 * [half_extent [lindex $entry 0]]}] }
+    return $width
+}
+set widths {}
+foreach {nmos pmos} $logic {
+    lappend widths [expr {max([entries_width $nmos], [entries_width $pmos])}]
+}
+set total [tcl::mathop::+ {*}$widths]
+set best_cut 0
+set best_width $total
+set lower 0.0
+for {set cut 1} {$cut < [llength $widths]} {incr cut} {
+    set lower [expr {$lower + [lindex $widths [expr {$cut - 1}]]}]
+    set wider [expr {max($lower, $total - $lower)}]
+    if {$wider < $best_width} {
+        set best_cut $cut
+        set best_width $wider
+    }
+}
+foreach row {row_ln row_lp row_ln_upper row_lp_upper} { set $row {} }
+set index 0
+foreach {nmos pmos} $logic {
+    set pair [expr {$index < $best_cut ? "" : "_upper"}]
+    lappend row_ln$pair {*}$nmos
+    lappend row_lp$pair {*}$pmos
+    incr index
+}
+
 # place devices along each row and collect connection points {channel net x}
 set points {}
 array set placed {}
 array set row_width {}
 array set link {}
-proc place_row {row start} {
+array set sharing {}
+
+# centres of a row's devices, {name centre} from the start, and the row's end
+proc row_centres {row start} {
     set x $start
+    set shared 0
+    set centres {}
     foreach entry [set ::$row] {
-        lassign $entry key name gate nets
+        lassign $entry key name
         if {$key eq "space"} {
             set x [expr {$x + $name}]
             continue
         }
+        if {$key eq "share"} {
+            set shared 1
+            continue
+        }
         lassign $::size($key) type width count
         set half [half_extent $key]
-        set centre [expr {$x + $half}]
+        if {$shared} {
+            set centre [expr {$last_stripe + $count * [finger_pitch $key] / 2.0}]
+            set ::sharing($name) 1
+            set ::sharing($last_name) 1
+        } else {
+            set centre [expr {$x + $half}]
+        }
+        set shared 0
+        set last_stripe [expr {$centre + $count * [finger_pitch $key] / 2.0}]
+        set last_name $name
+        lappend centres $name $centre
+        set x [expr {$centre + $half}]
+    }
+    list $centres $x
+}
+
+proc place_row {row start} {
+    lassign [row_centres $row $start] centres end
+    array set centre_of $centres
+    foreach entry [set ::$row] {
+        lassign $entry key name gate nets
+        if {$key in {space share}} continue
+        lassign $::size($key) type width count
+        set centre $centre_of($name)
         set ::placed($name) [list $row $key $centre $gate $nets]
         lappend ::points [list $row.gate $gate [gate_x $key $centre]]
         set step [finger_pitch $key]
@@ -245,23 +338,16 @@ proc place_row {row start} {
                 default { lappend ::points [list $row.source $net $stripe] }
             }
         }
-        set x [expr {$centre + $half}]
     }
-    set ::row_width($row) [expr {$x + 0.6}]
+    set ::row_width($row) [expr {$end + 0.6}]
     lappend ::points [list $row.source $::tie_net($row) $::tie_x]
 }
 
 # centre of a device from the start of its row
 proc offset_in_row {row name} {
-    set x 0.0
-    foreach entry [set ::$row] {
-        set half [half_extent [lindex $entry 0]]
-        if {[lindex $entry 1] eq $name} {
-            return [expr {$x + $half}]
-        }
-        set x [expr {$x + 2 * $half}]
-    }
-    error "slicer_core: no device $name in $row"
+    array set centre_of [lindex [row_centres $row 0.0] 0]
+    if {![info exists centre_of($name)]} { error "slicer_core: no device $name in $row" }
+    return $centre_of($name)
 }
 
 # the nmos pair sits under the pmos pair, so that so and sb run straight between them
@@ -270,16 +356,22 @@ set pair_n [expr {([offset_in_row row_n xbiasn_a] + [offset_in_row row_n xbiasn_
 set start_n [expr {$row_left + max($pair_p - $pair_n, 0.0)}]
 set start_p [expr {$row_left + max($pair_n - $pair_p, 0.0)}]
 
+# The sleep pulls sit under the sourcing switches, which keeps the drain nodes' tracks short, because a
+# positive code joins each drain node's wiring to so.
+set pulls [expr {[llength $row_middle] * 2 * [half_extent dpull]}]
+set switches_p [expr {$start_p + [offset_in_row row_p xsp3] - [half_extent pswitch3]}]
+set pulls_left [expr {max($switches_p, $row_left)}]
+set row_middle [linsert $row_middle 0 [list space [expr {$pulls_left - $row_left}]]]
+
 # The clamp sits under the pmos signal devices, on the trunk of so, which then reaches no further
 # than the stage rows.
 set signal_p [expr {$start_p + ([offset_in_row row_p xsigp_a] + [offset_in_row row_p xsigp_b]) / 2.0}]
-set pulls [expr {[llength $row_middle] * 2 * [half_extent dpull]}]
-lappend row_middle [list space [expr {max($signal_p - $row_left - $pulls - [half_extent clamp], 0.0)}]]
+lappend row_middle [list space [expr {max($signal_p - $pulls_left - $pulls - [half_extent clamp], 0.0)}]]
 lappend row_middle [list clamp xclamp en {vdd so}]
 
 place_row row_n $start_n
 place_row row_p $start_p
-foreach row {row_ln row_lp row_middle} {
+foreach row {row_ln row_lp row_ln_upper row_lp_upper row_middle} {
     place_row $row $row_left
 }
 
@@ -440,7 +532,7 @@ foreach row $rows {
     set gate_via 0.0
     set highest 0.0
     foreach entry [set $row] {
-        if {[lindex $entry 0] eq "space"} continue
+        if {[lindex $entry 0] in {space share}} continue
         set width [lindex $::size([lindex $entry 0]) 1]
         set active [expr {max($active, [contact_half $width])}]
         set gate_via [expr {max($gate_via, [gate_via_y $width])}]
@@ -512,12 +604,36 @@ foreach name [lsort [array names placed]] {
     if {[contact_coverage $key] < 100} {
         lappend options diffcov [contact_coverage $key]
     }
+
+    # Under 0.16 um wide and with a gate long enough to hold its contact, the generator puts that contact
+    # 0.15 um from the stripes' Metal1 (M1.b), so it is moved out by 0.06 um.
+    set aligned [info exists sharing($name)]
+    if {$width < 0.16 && [gate_length $key] >= 0.3} {
+        lappend options gate_to_polycont 0.28
+        set aligned 1
+    }
+
+    # The generator's gate bar of a one-finger device reaches the next gate when a strip is shared.
+    set joined [expr {[info exists sharing($name)] ? 0 : 1}]
     magic::gencell sg13g2::sg13_lv_$type $name w $width l [gate_length $key] nf $count m 1 guard 0 \
-        conn_gates 1 topc 1 botc 0 viagate $gate_vias {*}$options
+        conn_gates $joined topc 1 botc 0 viagate $gate_vias {*}$options
     select cell $name
     lassign [box values] left bottom right top
+    set rise [expr {$centre_y($row) + [device_top $width] - $top}]
+
+    # Devices that share a strip or have a moved gate contact are aligned on their channels instead,
+    # because the generator draws the gate contact of a long gate lower.
+    if {$aligned} {
+        set probe [expr {($left + $right) / 2.0 + [gate_x $key 0.0]}]
+        box [format %.3f [expr {$probe - 0.01}]] $bottom [format %.3f [expr {$probe + 0.01}]] $top
+        select area [string index $type 0]fet
+        lassign [select bbox] channel_left channel_bottom channel_right channel_top
+        set rise [expr {$centre_y($row) - ($channel_bottom + $channel_top) / 2.0}]
+        select clear
+        select cell $name
+    }
     shift e w [expr {$centre - ($left + $right) / 2.0}]
-    shift n s [expr {$centre_y($row) + [device_top $width] - $top}]
+    shift n s $rise
     select clear
 }
 
@@ -615,7 +731,7 @@ proc well_box {first last} {
     }
     paint_box nwell 0.0 $::well_bottom($first) $width $::well_top($last)
 }
-well_box row_lp row_lp
+well_box row_lp row_lp_upper
 well_box row_p row_p
 well_box row_middle row_middle
 
