@@ -57,6 +57,7 @@ meas tran out_at_low find v(out) at=27n
 echo "delay_sum_ns = $&delay_sum"
 echo "pwd_ps = $&pwd"
 echo "idd_ua = $&idd"
+set i_p0 = "$&idd"
 echo "tplh_ns = $&tplh"
 let phase = (out_at_high gt 0.9*level)*(out_at_low lt 0.1*level)
 echo "phase_ok = $&phase"
@@ -105,30 +106,40 @@ set d_m15 = "$&delay"
 echo "idd_m15_ua = $&idd"
 set i_m15 = "$&idd"
 
-* code -7
-alter vsign dc = 0
-alter vm3 dc = 0
-alter vmag dc = $&level
-alter voff dc = 0
-dc vpad $&sweeplow $&sweephigh 2m
-meas dc coarse_m7 when v(out)=$&half cross=1
-let finelow = coarse_m7 - 2m
-let finehigh = coarse_m7 + 2m
-dc vpad $&finelow $&finehigh 50u
-meas dc trip_m7 when v(out)=$&half cross=1
-let shift = trip_m7 - vrefmid
-let offset = shift*1000
-echo "trip_m7_mv = $&offset"
-set trip = "$&trip_m7"
-alter voff dc = $&shift
-tran 10p 16n
-meas tran in_rise_m7 when v(pad)=$trip rise=3
-meas tran out_rise_m7 when v(out)=$&half rise=3
-meas tran in_fall_m7 when v(pad)=$trip fall=3
-meas tran out_fall_m7 when v(out)=$&half fall=3
-let delay = (out_rise_m7 - in_rise_m7 + out_fall_m7 - in_fall_m7)*1e9
-echo "delay_m7_ns = $&delay"
-set d_m7 = "$&delay"
+* codes -7 and +7, at vref 0.6 V only
+* At tt, slow and fast and vref 0.55, 0.6 and 0.65 V (schematic, all five codes), -7 and +7 never took
+* longer than both of their neighbours, so at the ends of the drift the largest lies at -15, +0 or +15.
+if abs(vrefmid - 0.6) < 1e-6
+
+  * code -7
+  alter vsign dc = 0
+  alter vm3 dc = 0
+  alter vmag dc = $&level
+  alter voff dc = 0
+  dc vpad $&sweeplow $&sweephigh 2m
+  meas dc coarse_m7 when v(out)=$&half cross=1
+  let finelow = coarse_m7 - 2m
+  let finehigh = coarse_m7 + 2m
+  dc vpad $&finelow $&finehigh 50u
+  meas dc trip_m7 when v(out)=$&half cross=1
+  let shift = trip_m7 - vrefmid
+  let offset = shift*1000
+  echo "trip_m7_mv = $&offset"
+  set trip = "$&trip_m7"
+  alter voff dc = $&shift
+  tran 10p 16n
+  meas tran in_rise_m7 when v(pad)=$trip rise=3
+  meas tran out_rise_m7 when v(out)=$&half rise=3
+  meas tran in_fall_m7 when v(pad)=$trip fall=3
+  meas tran out_fall_m7 when v(out)=$&half fall=3
+  meas tran idd_m7 avg i(vdd) from=6n to=16n
+  let delay = (out_rise_m7 - in_rise_m7 + out_fall_m7 - in_fall_m7)*1e9
+  let idd = -idd_m7*1e6
+  echo "delay_m7_ns = $&delay"
+  set d_m7 = "$&delay"
+  echo "idd_minus7_ua = $&idd"
+  set i_m7 = "$&idd"
+end
 
 * code +0
 alter vsign dc = $&level
@@ -155,30 +166,36 @@ let delay = (out_rise_p0 - in_rise_p0 + out_fall_p0 - in_fall_p0)*1e9
 echo "delay_p0_ns = $&delay"
 set d_p0 = "$&delay"
 
-* code +7
-alter vsign dc = $&level
-alter vm3 dc = 0
-alter vmag dc = $&level
-alter voff dc = 0
-dc vpad $&sweeplow $&sweephigh 2m
-meas dc coarse_p7 when v(out)=$&half cross=1
-let finelow = coarse_p7 - 2m
-let finehigh = coarse_p7 + 2m
-dc vpad $&finelow $&finehigh 50u
-meas dc trip_p7 when v(out)=$&half cross=1
-let shift = trip_p7 - vrefmid
-let offset = shift*1000
-echo "trip_p7_mv = $&offset"
-set trip = "$&trip_p7"
-alter voff dc = $&shift
-tran 10p 16n
-meas tran in_rise_p7 when v(pad)=$trip rise=3
-meas tran out_rise_p7 when v(out)=$&half rise=3
-meas tran in_fall_p7 when v(pad)=$trip fall=3
-meas tran out_fall_p7 when v(out)=$&half fall=3
-let delay = (out_rise_p7 - in_rise_p7 + out_fall_p7 - in_fall_p7)*1e9
-echo "delay_p7_ns = $&delay"
-set d_p7 = "$&delay"
+if abs(vrefmid - 0.6) < 1e-6
+  * code +7
+  alter vsign dc = $&level
+  alter vm3 dc = 0
+  alter vmag dc = $&level
+  alter voff dc = 0
+  dc vpad $&sweeplow $&sweephigh 2m
+  meas dc coarse_p7 when v(out)=$&half cross=1
+  let finelow = coarse_p7 - 2m
+  let finehigh = coarse_p7 + 2m
+  dc vpad $&finelow $&finehigh 50u
+  meas dc trip_p7 when v(out)=$&half cross=1
+  let shift = trip_p7 - vrefmid
+  let offset = shift*1000
+  echo "trip_p7_mv = $&offset"
+  set trip = "$&trip_p7"
+  alter voff dc = $&shift
+  tran 10p 16n
+  meas tran in_rise_p7 when v(pad)=$trip rise=3
+  meas tran out_rise_p7 when v(out)=$&half rise=3
+  meas tran in_fall_p7 when v(pad)=$trip fall=3
+  meas tran out_fall_p7 when v(out)=$&half fall=3
+  meas tran idd_p7 avg i(vdd) from=6n to=16n
+  let delay = (out_rise_p7 - in_rise_p7 + out_fall_p7 - in_fall_p7)*1e9
+  let idd = -idd_p7*1e6
+  echo "delay_p7_ns = $&delay"
+  set d_p7 = "$&delay"
+  echo "idd_plus7_ua = $&idd"
+  set i_p7 = "$&idd"
+end
 
 * code +15
 alter vsign dc = $&level
@@ -209,25 +226,35 @@ set d_p15 = "$&delay"
 echo "idd_p15_ua = $&idd"
 set i_p15 = "$&idd"
 
-* the largest delay over the five codes, and the larger full-scale current
+* the largest delay over the codes run, and the largest currents
 let worst = $d_m15
-if $d_m7 > worst
-  let worst = $d_m7
-end
 if $d_p0 > worst
   let worst = $d_p0
-end
-if $d_p7 > worst
-  let worst = $d_p7
 end
 if $d_p15 > worst
   let worst = $d_p15
 end
-echo "delay_trim_range_ns = $&worst"
 let fullscale = $i_m15
 if $i_p15 > fullscale
   let fullscale = $i_p15
 end
+if abs(vrefmid - 0.6) < 1e-6
+  if $d_m7 > worst
+    let worst = $d_m7
+  end
+  if $d_p7 > worst
+    let worst = $d_p7
+  end
+  let trimrange = $i_m7
+  if $i_p0 > trimrange
+    let trimrange = $i_p0
+  end
+  if $i_p7 > trimrange
+    let trimrange = $i_p7
+  end
+  echo "idd_trim_range_ua = $&trimrange"
+end
+echo "delay_trim_range_ns = $&worst"
 echo "idd_fullscale_ua = $&fullscale"
 .endc
 .end

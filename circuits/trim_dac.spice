@@ -1,24 +1,28 @@
 * Trim DAC, 5-bit signed
 
 * sourcing unit, a copy of the PMOS tail
+* The copies sit in saturation while the tail is in triode, so their current does not follow the tail's over
+* corners. A length of 0.18 um lifts the slow corner, where +15 must reach past the mismatch at vref 0.55 V.
 .subckt trim_punit pg d vdd nw
-xtail d pg vdd nw sg13_lv_pmos w=0.65u l=0.13u     $ tail's length, so its current follows pg over corners
+xtail d pg vdd nw sg13_lv_pmos w=0.6u l=0.18u ng=2
 .ends
 
 .subckt trim_phalf pg d vdd nw
-xtail d pg vdd nw sg13_lv_pmos w=0.325u l=0.13u    $ half of trim_punit
+xtail d pg vdd nw sg13_lv_pmos w=0.3u l=0.18u      $ one finger of trim_punit
 .ends
 
 * sinking unit, a copy of the NMOS tail under a device at vref
-* c is shared by the units of one bit, so their tails and their cascodes each act as one device.
+* c is shared by the units of one bit, so their tails and their cascodes each act as one device. The cascode
+* sets most of the current. Its length of 0.2 um holds the sinking reach at ss with vref 0.55 V against the
+* largest step at ff, because a shorter device loses more of its current at the slow corner.
 .subckt trim_nunit ng vref c e vss
-xtail c ng vss vss sg13_lv_nmos w=1.3u l=0.13u     $ tail's length, so its current follows ng over corners
-xcascode e vref c vss sg13_lv_nmos w=0.65u l=0.13u $ holds the tail's drain near ns, as the input pair does
+xtail c ng vss vss sg13_lv_nmos w=1.3u l=0.13u ng=2  $ tail's length, so the gate load on ng stays as small
+xcascode e vref c vss sg13_lv_nmos w=0.36u l=0.2u ng=2
 .ends
 
 .subckt trim_nhalf ng vref c e vss
-xtail c ng vss vss sg13_lv_nmos w=0.52u l=0.13u    $ 0.4 of trim_nunit
-xcascode e vref c vss sg13_lv_nmos w=0.26u l=0.13u $ as xtail
+xtail c ng vss vss sg13_lv_nmos w=0.65u l=0.13u      $ one finger of trim_nunit
+xcascode e vref c vss sg13_lv_nmos w=0.18u l=0.2u    $ as xtail
 .ends
 
 * steering gates
@@ -117,17 +121,19 @@ xn0a ng vref c0 e0 vss trim_nunit
 xnh ng vref ch eh vss trim_nhalf
 
 * switches onto so
-* Every switch drain sits on so at every code, so they are kept small.
-xsp3 so sp3b d3 nw sg13_lv_pmos w=0.4u l=0.13u     $ eight units
-xsp2 so sp2b d2 nw sg13_lv_pmos w=0.3u l=0.13u     $ four units
-xsp1 so sp1b d1 nw sg13_lv_pmos w=0.2u l=0.13u     $ two units
-xsp0 so sp0b d0 nw sg13_lv_pmos w=0.15u l=0.13u    $ one unit, minimum width
-xsph so sphb dh nw sg13_lv_pmos w=0.15u l=0.13u    $ half unit, minimum width
-xsn3 so sn3 e3 vss sg13_lv_nmos w=0.4u l=0.13u     $ eight units
-xsn2 so sn2 e2 vss sg13_lv_nmos w=0.3u l=0.13u     $ four units
-xsn1 so sn1 e1 vss sg13_lv_nmos w=0.2u l=0.13u     $ two units
-xsn0 so sn0 e0 vss sg13_lv_nmos w=0.15u l=0.13u    $ one unit, minimum width
-xsnh so snh eh vss sg13_lv_nmos w=0.15u l=0.13u    $ half unit, minimum width
+* Every switch drain sits on so at every code, so they are kept small. A sinking switch drops enough to set
+* part of its bit's current, so bit 0's and the half unit's are lengthened: bit 0 gave the largest step at ff,
+* and the half unit must move the trip point half a step.
+xsp3 so sp3b d3 nw sg13_lv_pmos w=0.6u l=0.13u
+xsp2 so sp2b d2 nw sg13_lv_pmos w=0.3u l=0.13u
+xsp1 so sp1b d1 nw sg13_lv_pmos w=0.2u l=0.13u
+xsp0 so sp0b d0 nw sg13_lv_pmos w=0.15u l=0.13u
+xsph so sphb dh nw sg13_lv_pmos w=0.15u l=0.13u
+xsn3 so sn3 e3 vss sg13_lv_nmos w=0.6u l=0.13u
+xsn2 so sn2 e2 vss sg13_lv_nmos w=0.3u l=0.13u
+xsn1 so sn1 e1 vss sg13_lv_nmos w=0.2u l=0.13u
+xsn0 so sn0 e0 vss sg13_lv_nmos w=0.15u l=0.25u
+xsnh so snh eh vss sg13_lv_nmos w=0.15u l=0.4u
 
 * sleep pulls
 * With its switch off a sourcing drain node sits between off devices. Each pull holds it at vdd in sleep, so
