@@ -1,14 +1,17 @@
 * Trim DAC, 5-bit signed
 
-* sourcing unit, a copy of the PMOS tail
-* The copies sit in saturation while the tail is in triode, so their current does not follow the tail's over
-* corners. A length of 0.18 um lifts the slow corner, where +15 must reach past the mismatch at vref 0.55 V.
-.subckt trim_punit pg d vdd nw
-xtail d pg vdd nw sg13_lv_pmos w=0.6u l=0.18u ng=2
+* sourcing unit, a copy of the PMOS half-branch: a device at vref above a copy of the tail on pg
+* u is shared by the units of one bit, as c is on the sinking side. The device at vref starves with the
+* stage's PMOS inputs at vref 0.65 V and the slow corner, so the step there follows the stage's own current,
+* and the tail copy sits next to d, because its drain is the smaller one that a code joins to so.
+.subckt trim_punit pg vref u d vdd nw
+xcascode u vref vdd nw sg13_lv_pmos w=2.4u l=0.13u ng=2  $ twice the tail copy, limits only where the pair starves
+xtail d pg u nw sg13_lv_pmos w=1.2u l=0.13u ng=2         $ +15 reaches 30 mV above the fast corner's offset at 0.6 V
 .ends
 
-.subckt trim_phalf pg d vdd nw
-xtail d pg vdd nw sg13_lv_pmos w=0.3u l=0.18u      $ one finger of trim_punit
+.subckt trim_phalf pg vref u d vdd nw
+xcascode u vref vdd nw sg13_lv_pmos w=1.2u l=0.13u       $ one finger of trim_punit
+xtail d pg u nw sg13_lv_pmos w=0.6u l=0.13u              $ as xcascode
 .ends
 
 * sinking unit, a copy of the NMOS tail under a device at vref
@@ -85,22 +88,22 @@ xi0 sn0b sn0 vdd vss trim_inv_slow
 xih snhb snh vdd vss trim_inv_slow
 
 * sourcing units, weights 8, 4, 2, 1 and a half
-xp3a pg d3 vdd nw trim_punit
-xp3b pg d3 vdd nw trim_punit
-xp3c pg d3 vdd nw trim_punit
-xp3d pg d3 vdd nw trim_punit
-xp3e pg d3 vdd nw trim_punit
-xp3f pg d3 vdd nw trim_punit
-xp3g pg d3 vdd nw trim_punit
-xp3h pg d3 vdd nw trim_punit
-xp2a pg d2 vdd nw trim_punit
-xp2b pg d2 vdd nw trim_punit
-xp2c pg d2 vdd nw trim_punit
-xp2d pg d2 vdd nw trim_punit
-xp1a pg d1 vdd nw trim_punit
-xp1b pg d1 vdd nw trim_punit
-xp0a pg d0 vdd nw trim_punit
-xph pg dh vdd nw trim_phalf
+xp3a pg vref u3 d3 vdd nw trim_punit
+xp3b pg vref u3 d3 vdd nw trim_punit
+xp3c pg vref u3 d3 vdd nw trim_punit
+xp3d pg vref u3 d3 vdd nw trim_punit
+xp3e pg vref u3 d3 vdd nw trim_punit
+xp3f pg vref u3 d3 vdd nw trim_punit
+xp3g pg vref u3 d3 vdd nw trim_punit
+xp3h pg vref u3 d3 vdd nw trim_punit
+xp2a pg vref u2 d2 vdd nw trim_punit
+xp2b pg vref u2 d2 vdd nw trim_punit
+xp2c pg vref u2 d2 vdd nw trim_punit
+xp2d pg vref u2 d2 vdd nw trim_punit
+xp1a pg vref u1 d1 vdd nw trim_punit
+xp1b pg vref u1 d1 vdd nw trim_punit
+xp0a pg vref u0 d0 vdd nw trim_punit
+xph pg vref uh dh vdd nw trim_phalf
 
 * sinking units, weights 8, 4, 2, 1 and a half
 xn3a ng vref c3 e3 vss trim_nunit
