@@ -88,12 +88,21 @@ foreach code 15 -15
   echo "idd_analog_na = $&total"
 
   * pad toggling rail to rail at 400 Mb/s
+  * A 20 ps step gave the currents of a 10 ps step within 2 nA at fast, in half the time. The second code
+  * averages over two periods from 11 ns, which gave the analog current of four periods from 21 ns within
+  * 0.1 nA at fast. The logic's supply is still settling then, so its leakage comes from the first code.
   alter @vpad[pulse] = [ 0 $&level 1e-9 5e-10 5e-10 2e-9 5e-9 ]
-  * A 20 ps step gave the currents of a 10 ps step within 2 nA at fast, in half the time.
-  tran 20p 41n
-  meas tran ivdd avg i(vdd) from=21n to=41n
-  meas tran ivref avg i(vvref) from=21n to=41n
-  meas tran ipad avg i(vpad) from=21n to=41n
+  if $code > 0
+    tran 20p 41n
+    meas tran ivdd avg i(vdd) from=21n to=41n
+    meas tran ivref avg i(vvref) from=21n to=41n
+    meas tran ipad avg i(vpad) from=21n to=41n
+  else
+    tran 20p 21n
+    meas tran ivdd avg i(vdd) from=11n to=21n
+    meas tran ivref avg i(vvref) from=11n to=21n
+    meas tran ipad avg i(vpad) from=11n to=21n
+  end
   let inward = 0
   if ivdd < 0
     let inward = inward - ivdd

@@ -56,6 +56,7 @@ meas dc trip15 when v(outtrip)=$&half rise=1
 let t15 = trip15*1000
 let padmid = ($trip_code0 + t15)/2000
 set pad_mid = "$&padmid"
+set trip_code15 = "$&t15"
 alter vsign dc = 0
 dc vpadtrip 0.45 0.75 0.0005
 meas dc tripm15 when v(outtrip)=$&half rise=1
@@ -64,7 +65,7 @@ let padmidm = ($trip_code0 + tm15)/2000
 set pad_mid_minus = "$&padmidm"
 alter vsign dc = $&level
 echo "trip_code0_mv = $trip_code0"
-echo "trip_code15_mv = $&t15"
+echo "trip_code15_mv = $trip_code15"
 echo "trip_code_minus15_mv = $&tm15"
 
 * wake, pad 150 mV above vref
