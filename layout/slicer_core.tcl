@@ -14,12 +14,14 @@ array set size {
     pullp       {pmos 0.5 1}
     pulln       {nmos 0.5 1}
     clamp       {pmos 0.3 1}
-    punit       {pmos 0.3 2 0.18}
-    phalf       {pmos 0.3 1 0.18}
+    punit       {pmos 0.6 2}
+    phalf       {pmos 0.6 1}
+    pcascode    {pmos 1.2 2}
+    pcascodeh   {pmos 1.2 1}
     nunit       {nmos 0.65 2}
     nhalf       {nmos 0.65 1}
-    cascode     {nmos 0.18 2 0.2}
-    cascodeh    {nmos 0.18 1 0.2}
+    ncascode    {nmos 0.18 2 0.2}
+    ncascodeh   {nmos 0.18 1 0.2}
     pswitch3    {pmos 0.6 1}
     pswitch2    {pmos 0.3 1}
     pswitch1    {pmos 0.2 1}
@@ -59,6 +61,9 @@ set tie_x 0.6
 
 # Each entry of a row is {size name gate {nets of the stripes, left to right}}, {space width}, or {share}.
 # A stripe net written *NAME is joined on Metal1 to the stripe written ~NAME, and neither gets a stub.
+# Stripes written =NAME are joined by a Metal1 comb below the devices, which has one stub at its right end.
+# Those written %NAME are joined the same way below their own device, with the stub just right of the last
+# of them. A comb keeps the sources' stubs away from the drain stubs beside them.
 # After {share} the next device starts on the last stripe of the one before, so the two share that
 # diffusion strip.
 
@@ -73,18 +78,52 @@ proc alternate {first second fingers} {
 proc fingers {key} { lindex $::size($key) 2 }
 
 # unit arrays, interleaved about the weight-1 unit
-# In the stripe lists s is the common source, a digit a bit's drain and h the half unit's drain. The
+# In the stripe list s is the common source, a digit a bit's drain and h the half unit's drain. The
 # fingers on both sides of a drain stripe make one unit, and the half unit, one finger of a unit, takes
 # the end stripe.
-set sourcing {h s 3 s 2 s 3 s 1 s 3 s 2 s 3 s 0 s 3 s 2 s 3 s 1 s 3 s 2 s 3 s}
 set sinking {h s 3 s 2 s 3 s 1 s 3 s 2 s 3 s 0 s 3 s 2 s 3 s 1 s 3 s 2 s 3 s}
-proc unit_array {unit half stripes name gate source drain} {
+proc check_half {unit half} {
     if {[lreplace $::size($half) 2 2] ne [lreplace $::size($unit) 2 2] || [fingers $half] != 1} {
         error "slicer_core: the arrays draw $half as one finger of $unit"
     }
+}
+proc unit_array {unit half stripes name gate source drain} {
+    check_half $unit $half
     set nets [lmap stripe $stripes { expr {$stripe eq "s" ? $source : "$drain$stripe"} }]
     set ::size(${unit}_array) [lreplace $::size($unit) 2 2 [expr {[llength $stripes] - 1}]]
     list ${unit}_array $name $gate $nets
+}
+
+# The sourcing tail copies have each bit's own source, so neighbouring units of one bit share a device,
+# their drains on every other stripe, and each device has a diffusion of its own. The units pair up about
+# the weight-1 unit.
+set sourcing {3 3 2 2 3 3 1 0 1 3 3 2 2 3 3 h}
+proc unit_devices {unit half units name gate source drain} {
+    check_half $unit $half
+    set runs {}
+    foreach bit $units {
+        if {[llength $runs] && [lindex $runs end 0] eq $bit && $bit ne "h"} {
+            lset runs end 1 [expr {[lindex $runs end 1] + 1}]
+        } else {
+            lappend runs [list $bit 1]
+        }
+    }
+    set entries {}
+    set index 0
+    foreach run $runs {
+        lassign $run bit count
+        if {$bit eq "h"} {
+            lappend entries [list $half $name[incr index] $gate [list $drain$bit %$source$bit]]
+            continue
+        }
+        set key $unit
+        if {$count > 1} {
+            set key ${unit}$count
+            set ::size($key) [lreplace $::size($unit) 2 2 [expr {$count * [fingers $unit]}]]
+        }
+        lappend entries [list $key $name[incr index] $gate [alternate %$source$bit $drain$bit [fingers $key]]]
+    }
+    return $entries
 }
 set size(pdummy) [lreplace $size(punit) 2 2 1]
 set size(ndummy) [lreplace $size(nunit) 2 2 1]
@@ -154,26 +193,33 @@ lappend row_n [list ndummy xdummy_nl vss {vss vss}]
 lappend row_n [unit_array nunit nhalf $sinking xntail ng vss c]
 lappend row_n [list ndummy xdummy_nr vss {vss vss}]
 foreach {bit weight} $weights {
-    set size(cascode$bit) [lreplace $size(cascode) 2 2 [expr {$weight * [fingers cascode]}]]
-    lappend row_n [list cascode$bit xn${bit}_cascode vref [alternate c$bit e$bit [fingers cascode$bit]]]
+    set size(ncascode$bit) [lreplace $size(ncascode) 2 2 [expr {$weight * [fingers ncascode]}]]
+    lappend row_n [list ncascode$bit xn${bit}_cascode vref [alternate %c$bit e$bit [fingers ncascode$bit]]]
 }
-lappend row_n [list cascodeh xnh_cascode vref [alternate ch eh [fingers cascodeh]]]
+lappend row_n [list ncascodeh xnh_cascode vref [alternate %ch eh [fingers ncascodeh]]]
 lappend row_n {*}[switch_row n e]
 foreach {device gate drain} {xbiasn_a inm sb xsign_a inp so xsign_b inp so xbiasn_b inm sb} {
-    lappend row_n [list pairn $device $gate [alternate ns $drain [fingers pairn]]]
+    lappend row_n [list pairn $device $gate [alternate =ns $drain [fingers pairn]]]
 }
 lappend row_n [list tailn xtailn ng [alternate ns vss [fingers tailn]]]
 
-# stage pmos row, in nw: the sourcing units between dummies, the switches, then the pair as ABBA and
-# the tail
-# The dummies are tied to nw, which keeps their junctions unbiased.
+# stage pmos row, in nw: the devices at vref a bit each, the sourcing tail copies between dummies, the
+# switches, then the pair as ABBA and the tail
+# The devices at vref sit on the far side of the tail copies, so the drain nodes that a code joins to so
+# run only from the tail copies to the switches. The dummies are tied to nw, which keeps their junctions
+# unbiased.
 set row_p {}
+foreach {bit weight} $weights {
+    set size(pcascode$bit) [lreplace $size(pcascode) 2 2 [expr {$weight * [fingers pcascode]}]]
+    lappend row_p [list pcascode$bit xp${bit}_cascode vref [alternate vdd u$bit [fingers pcascode$bit]]]
+}
+lappend row_p [list pcascodeh xph_cascode vref [alternate vdd uh [fingers pcascodeh]]]
 lappend row_p [list pdummy xdummy_pl nw {nw nw}]
-lappend row_p [unit_array punit phalf $sourcing xpunit pg vdd d]
+lappend row_p {*}[unit_devices punit phalf $sourcing xptail pg u d]
 lappend row_p [list pdummy xdummy_pr nw {nw nw}]
 lappend row_p {*}[switch_row p d]
 foreach {device gate drain} {xbiasp_a inm sb xsigp_a inp so xsigp_b inp so xbiasp_b inm sb} {
-    lappend row_p [list pairp $device $gate [alternate ps $drain [fingers pairp]]]
+    lappend row_p [list pairp $device $gate [alternate =ps $drain [fingers pairp]]]
 }
 lappend row_p [list tailp xtailp pg [alternate ps vdd [fingers tailp]]]
 
@@ -194,9 +240,13 @@ array set well {row_ln "" row_lp vdd row_lp_upper vdd row_ln_upper "" row_n "" r
 
 # Tracks and trunks of these nets keep the neighbouring track or slot free, to keep their
 # coupling to other nets low. so keeps two, because its load sets the delay. The sourcing drain nodes
-# are guarded as well, because a positive code joins each of them to so.
-set guarded {so sb sbt pg ng inp inm ps ns d3 d2 d1 d0 dh}
-proc guard_of {net} { expr {$net eq "so" ? 2 : ($net in $::guarded ? 1 : 0)} }
+# keep two as well, because a positive code joins each of them to so and their tracks run the length of
+# the tail copies, and the sinking drain nodes, which a negative code joins to so, keep one.
+set guarded {so sb sbt pg ng inp inm ps ns d3 d2 d1 d0 dh e3 e2 e1 e0 eh}
+proc guard_of {net} {
+    if {$net eq "so" || [string match {d[0-3h]} $net]} { return 2 }
+    expr {$net in $::guarded ? 1 : 0}
+}
 
 # Other trunks keep six slots (2.5 um) from the trunk of so, because the extraction still gives about
 # 20 aF a micron between parallel trunks that far apart.
@@ -229,6 +279,16 @@ proc stripe_via_y {width} { expr {$width >= 1.0 ? 0.38 - $width / 2.0 : 0.0} }
 # The pair's contacts cover half of each stripe, which shortens the Metal1 stripes that run beside so and
 # sb and so cuts their coupling to ps and ns. A bridge of Metal1 joins the short stripe to its via.
 proc contact_coverage {key} { expr {$key in {pairp pairn} ? 50 : 100} }
+
+# The pair's sources reach their comb through Metal1 bridges and carry no via, and its drains have one via
+# at the middle of the stripe, so no stub of ps or ns runs beside a stub of so or sb.
+proc combed {key} { expr {$key in {pairp pairn}} }
+
+# upper edge of a comb, below the contacts and below the extra Metal1 of narrow stripes
+proc comb_top {key} {
+    set width [lindex $::size($key) 1]
+    expr {-max($width * [contact_coverage $key] / 200.0, 0.3) - 0.25}
+}
 
 proc gate_via_y {width} {
     expr {[contact_half $width] + ([own_gate_via $width] ? 0.40 : 0.22)}
@@ -335,6 +395,14 @@ proc place_row {row start} {
             switch -- [string index $net 0] {
                 * { set ::link([string range $net 1 end],from) [list $row $stripe] }
                 ~ { set ::link([string range $net 1 end],to) $stripe }
+                = {
+                    lappend ::comb($row,[string range $net 1 end]) $stripe
+                    set ::comb_size($row,[string range $net 1 end]) $key
+                }
+                % {
+                    lappend ::unit_comb($name) $stripe
+                    set ::unit_comb_net($name) [list $row [string range $net 1 end]]
+                }
                 default { lappend ::points [list $row.source $net $stripe] }
             }
         }
@@ -373,6 +441,15 @@ place_row row_n $start_n
 place_row row_p $start_p
 foreach row {row_ln row_lp row_ln_upper row_lp_upper row_middle} {
     place_row $row $row_left
+}
+foreach key [array names comb] {
+    lassign [split $key ,] row net
+    lappend points [list $row.source $net [tcl::mathfunc::max {*}$comb($key)]]
+}
+proc unit_stub_x {name} { expr {[tcl::mathfunc::max {*}$::unit_comb($name)] + 0.15} }
+foreach name [array names unit_comb] {
+    lassign $unit_comb_net($name) row net
+    lappend points [list $row.source $net [unit_stub_x $name]]
 }
 
 # channels from the bottom
@@ -483,9 +560,9 @@ foreach channel $channels {
     set taken {}
     set count 0
     # so takes the track nearest the devices, then the other guarded nets, so their stubs stay short
-    set ordered {}
+    set ordered [lsearch -all -inline -index 0 $wanted so]
     foreach guard {2 1 0} {
-        set group [lmap item $wanted {expr {[guard_of [lindex $item 0]] == $guard ? $item : [continue]}}]
+        set group [lmap item $wanted {expr {[lindex $item 0] ne "so" && [guard_of [lindex $item 0]] == $guard ? $item : [continue]}}]
         lappend ordered {*}[lsort -real -index 1 $group]
     }
     foreach item $ordered {
@@ -601,6 +678,16 @@ foreach name [lsort [array names placed]] {
     set gate_vias [expr {[own_gate_via $width] ? 0 : 100}]
     box 0 0 0 0
     set options [list viasrc [stripe_vias $width] viadrn [stripe_vias $width] doports 0]
+    if {[combed $key]} {
+        set options [list viasrc 10 viadrn 0 doports 0]
+    }
+    # The generator's drain vias are those of the even stripes.
+    if {[info exists unit_comb($name)]} {
+        set options [list viasrc [stripe_vias $width] viadrn 0 doports 0]
+        if {[string index [lindex $nets 0] 0] ne "%"} {
+            set options [list viasrc 0 viadrn [stripe_vias $width] doports 0]
+        }
+    }
     if {[contact_coverage $key] < 100} {
         lappend options diffcov [contact_coverage $key]
     }
@@ -661,6 +748,20 @@ foreach name [lsort [array names placed]] {
         if {$width < 0.5} {
             paint_box m1 [expr {$stripe - 0.15}] [expr {$y0 - 0.26}] [expr {$stripe + 0.15}] $y0
         }
+        if {[string index $net 0] eq "%"} {
+            paint_box m1 [expr {$stripe - 0.13}] [expr {$y0 - 0.2}] [expr {$stripe + 0.13}] [expr {$y0 + [comb_top $key] - 0.3}]
+            continue
+        }
+        if {[combed $key]} {
+            if {[string index $net 0] eq "="} {
+                paint_box m1 [expr {$stripe - 0.13}] [expr {$y0 - 0.3}] [expr {$stripe + 0.13}] [expr {$y0 + [comb_top $key] - 0.3}]
+                continue
+            }
+            set track [track_y $row.source $net]
+            paint_box m2 [expr {$stripe - 0.1}] [expr {min($track - $via_end, $y0 - 0.74)}] [expr {$stripe + 0.1}] $y0
+            via via2 $stripe $track
+            continue
+        }
         set pad [expr {$y0 + [stripe_via_y $width]}]
         if {[contact_coverage $key] < 100} {
             paint_box m1 [expr {$stripe - 0.13}] [expr {$pad - 0.195}] [expr {$stripe + 0.13}] [expr {$y0 - 0.3}]
@@ -684,6 +785,27 @@ foreach net [array names link *,from] {
     lassign $link($name,from) row from
     set y0 $centre_y($row)
     paint_box m1 $from [expr {$y0 - 0.105}] $link($name,to) [expr {$y0 + 0.105}]
+}
+
+# Metal1 combs, each with its stub to the track
+proc draw_comb {row key net stripes x} {
+    set top [expr {$::centre_y($row) + [comb_top $key]}]
+    paint_box m1 [expr {[tcl::mathfunc::min {*}$stripes] - 0.13}] [expr {$top - 0.3}] [expr {$x + 0.15}] $top
+    set y [expr {$top - 0.15}]
+    via via1 $x $y
+    set track [track_y $row.source $net]
+    set upper [expr {max($y, $track) + $::via_end}]
+    set lower [expr {min(min($y, $track) - $::via_end, $upper - 0.74)}]
+    paint_box m2 [expr {$x - 0.1}] $lower [expr {$x + 0.1}] $upper
+    via via2 $x $track
+}
+foreach name [array names comb] {
+    lassign [split $name ,] row net
+    draw_comb $row $comb_size($name) $net $comb($name) [tcl::mathfunc::max {*}$comb($name)]
+}
+foreach name [array names unit_comb] {
+    lassign $unit_comb_net($name) row net
+    draw_comb $row [lindex $placed($name) 1] $net $unit_comb($name) [unit_stub_x $name]
 }
 
 # tracks on Metal3
