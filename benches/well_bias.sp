@@ -33,7 +33,10 @@ vmag mag 0 0
 vcal cal 0 0
 
 * block under test and the wells it sets
-xwell nw en enb vddw 0 well_bias
+xwell nwsource en enb vddw 0 well_bias
+
+* sense the wells' own current, forward-biased junctions into nw
+vwell nw nwsource 0
 xcore inp inm sb sb so pg ng nw en enb vref sign mag mag mag mag cal vdd 0 slicer_core
 xdriver so out nw vdd 0 output_driver
 cload out 0 50f
@@ -54,6 +57,8 @@ meas tran nw_final avg v(nw) from=16n to=20n
 meas tran iw_awake avg i(vddw) from=16n to=20n
 let nw_bias = level - nw_final
 let idd_bias = -iw_awake*1e6
+meas tran iwell_awake avg i(vwell) from=16n to=20n
+let well_forward = iwell_awake*1e6
 
 * find the enable edge
 let ten = -1
@@ -99,6 +104,10 @@ if ripple_down > ripple_up
   let ripple = ripple_down
 end
 
+* well current while slicing
+meas tran iwell_data avg i(vwell) from=22.5n to=40n
+let well_forward_data = iwell_data*1e6
+
 * check that the stage sliced the data
 meas tran out_max max v(out) from=22.5n to=40n
 meas tran out_min min v(out) from=22.5n to=40n
@@ -119,5 +128,7 @@ echo "nw_sleep_v = $&nw_sleep"
 echo "nw_ripple_mv = $&ripple"
 echo "idd_bias_ua = $&idd_bias"
 echo "leak_sleep_na = $&leak_sleep"
+echo "well_forward_ua = $&well_forward"
+echo "well_forward_data_ua = $&well_forward_data"
 .endc
 .end

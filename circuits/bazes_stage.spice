@@ -20,8 +20,8 @@ xsign so inp ns vss sg13_lv_nmos w=12u l=0.13u ng=8    $ matches xbiasn
 * These carry no DC current. They only charge the tail gates, so 2 um gives an RC of about 50 ps.
 xtgpn sbt en pg vss sg13_lv_nmos w=2u l=0.13u      $ passes pg when sb is low
 xtgpp sbt enb pg vdd sg13_lv_pmos w=2u l=0.13u     $ passes pg when sb is high
-xtgnn sbt en ng vss sg13_lv_nmos w=1.25u l=0.13u   $ 5/8 of xtgpn, slows the ng path for phase margin at vref 0.65 V
-xtgnp sbt enb ng vdd sg13_lv_pmos w=1.25u l=0.13u    $ as xtgnn
+xtgnn sbt en ng vss sg13_lv_nmos w=2u l=0.13u      $ as xtgpn, ng carries the DAC's tail copies too
+xtgnp sbt enb ng vdd sg13_lv_pmos w=2u l=0.13u     $ as xtgnn
 
 * sleep pulls and output clamp
 xpullp pg en vdd vdd sg13_lv_pmos w=0.5u l=0.13u       $ only holds pg against leakage

@@ -51,10 +51,10 @@ xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u         $ as xp
 .subckt trim_nand3_slow a b c y vdd vss
 xpa y a vdd vdd sg13_lv_pmos w=0.3u l=4u
 xpb y b vdd vdd sg13_lv_pmos w=0.3u l=4u
-xpc y c vdd vdd sg13_lv_pmos w=0.3u l=4u
+xpc y c vdd vdd sg13_lv_pmos w=0.3u l=0.13u   $ short on en, which five long gates loaded at enable
 xna y a mid1 vss sg13_lv_nmos w=0.3u l=4u
 xnb mid1 b mid2 vss sg13_lv_nmos w=0.3u l=4u
-xnc mid2 c vss vss sg13_lv_nmos w=0.3u l=4u
+xnc mid2 c vss vss sg13_lv_nmos w=0.3u l=0.13u  $ as xpc, the long pair still slows the switch's turn-on
 .ends
 
 .subckt trim_inv_slow a y vdd vss

@@ -2,19 +2,25 @@
 
 .subckt well_bias nw en enb vdd vss
 
-* bias, one PMOS diode below vdd
-xdiode nw nw vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3  $ near 0.3 uA a square at slow, where the level and its fall with temperature balance
-xsink nw en foot vss sg13_lv_nmos w=0.8u l=4u         $ 22 uA at slow and 28 uA at tt, a diode gm that settles nw within 5 ns at slow
+* bias, one PMOS diode and a resistor below vdd
+* A diode alone falls by only about 85 mV from -20 to 85 C at ss. The sink current and the rhigh
+* resistor both fall with temperature, so their drop deepens nw at cold and little at 85 C.
+xdiode diode diode vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12 $ weak inversion, steepest fall with temperature
+xdrop diode nw vss rhigh w=0.5u l=1.2u                      $ -2300 ppm/K
+* Keep the sink, foot and sense device on en. Moved to a local inverter pair, the boost stalled half on
+* with sensed at about 0.56 V and nw settled in 10.8 ns (well_bias, slow, extracted core).
+xsink nw en foot vss sg13_lv_nmos w=0.8u l=4u               $ 21 uA at slow and 28 uA at tt
 
 * wake boost
-xboost nw boost foot vss sg13_lv_nmos w=0.6u l=0.13u  $ slews nw in about 1.5 ns at slow
+xboost nw boost foot vss sg13_lv_nmos w=0.5u l=0.13u  $ 0.6 um overshot by 13.8 mV at fast with this release (well_bias, extracted core)
 xfoot foot en vss vss sg13_lv_nmos w=1u l=0.13u       $ short, so it leaks little in sleep and stacks under the sink and boost
 
 * boost release, sensed on a small copy of the diode
-* The copy sits in nw at about the diode's current density. Its forward-biased well lowers its threshold, so it
-* ends the boost shortly before nw reaches its level. The boost holds sensed down, so the release latches and the
-* copy draws no current once the boost is off.
-xsense sensed nw vdd nw sg13_lv_pmos w=1u l=0.13u      $ diode's type and length, so the release follows its level
+* The copy sits in nw and its forward-biased well lowers its threshold, so it ends the boost before nw reaches
+* its level. The boost holds sensed down, so the release latches and the copy draws no current once the boost
+* is off. The copy's resistor is short because a longer one delays the release and overshoots nw.
+xsensedrop vdd sensetop vss rhigh w=0.5u l=2u  $ without it nw settled in 6.65 ns at slow (well_bias, extracted core)
+xsense sensed nw sensetop nw sg13_lv_pmos w=1u l=0.13u
 xsensen sensed en hold vss sg13_lv_nmos w=0.15u l=6u    $ about 3 uA while boosting, sets the release
 xhold hold boost vss vss sg13_lv_nmos w=0.15u l=0.13u    $ small, so it loads the boost gate little
 xreset sensed enb vss vss sg13_lv_nmos w=0.15u l=0.13u  $ clears the latch in sleep

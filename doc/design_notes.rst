@@ -849,5 +849,131 @@ sample, while the trip and calib benches of the same CI run agreed within 0.004 
 sample. The extracted core now holds other devices in another order. The mismatch record was made
 again on the final core (``make mismatch``). Its sigma is 2.49, 2.41 and 2.63 mV at tt, slow and
 fast, against 2.15, 2.17 and 2.22 mV in the record of the core before, which is more than the
-spread of a 300-sample estimate (about 4%) explains. Its cause was not found. With it the trim margin at fast and vref 0.55 V fell from 2.09 to 0.25 mV (clean-clone CI
-at 994af49).
+spread of a 300-sample estimate (about 4%) explains. With it the trim margin at fast and vref 0.55 V
+fell from 2.09 to 0.25 mV (clean-clone CI at 994af49).
+
+Share of the mismatch by device group
+-------------------------------------
+
+The rise of the record's sigma from 2.22 to 2.63 mV at fast was looked for by device group. The
+trip bench's nominal deck at fast was written by ``signoff sim signoff/umbraslicer.toml trip
+--corner fast --samples 0`` for the core of each record (the finger DAC's core at 8a5ece5, whose
+record gave 2.22 mV, and its redraw at 14798fe, whose record gave 2.63 mV, with the core of
+0ac1b62 beside them), and each sample's deck was then run with the kit's instance parameter
+mm_ok=0 on every device outside one group, so that only that group drew its mismatch. Each group
+ran the same 24 seeds (1 to 24).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Devices with mismatch (fast, 24 samples)
+     - Sigma, core of 14798fe (mV)
+     - Sigma, core of 0ac1b62 (mV)
+   * - All
+     - 2.28
+     - 2.18
+   * - Input pairs alone
+     - 2.62
+     - 2.57
+   * - Tails alone
+     - 0.08
+     - 0.00
+   * - Trim DAC alone (units, switches and steering)
+     - 0.17
+     - 0.01
+   * - Output driver alone
+     - 0.27
+     - 0.27
+   * - Input mux alone
+     - 0.00
+     - 0.00
+   * - The rest of the core (self-bias switches, pulls, clamp)
+     - 0.00
+     - 0.07
+   * - Well bias and the kit cells
+     - 0.07
+     - 0.07
+
+Each group's run draws its own numbers, so the squares of a column need not add up to the first
+row's, and a 24-sample sigma is good to about 15%. The input pairs carry the whole sigma, and the extracted pairs of 8a5ece5 and 14798fe are the
+same instances (12 PMOS fingers of 2 um and 8 NMOS fingers of 1.5 um on each side, at 0.13 um).
+Larger sets then showed the rise to be the sample set's and not the circuit's. On seeds 301 to 420
+the two cores give 2.40 and 2.27 mV (the pairs of 14798fe alone 2.50 mV), and on seeds 1 to 120
+2.52 and 2.25 mV. The draws fall on the devices in netlist order, so the same seed is a different
+receiver on each core, and the two 300-sample records were two draws of one spread whose sigma
+lies near 2.3 to 2.5 mV at fast. The trim range is sized on the record of the final core, with
+1 mV to spare at every corner and vref, because a 300-sample sigma moves by this much between
+sample sets.
+
+Trim DAC mirrored from the tail bias
+------------------------------------
+
+The finger DAC took its units' current from the shared tail nodes with their gates at vref, which
+is not the DAC that the specification asks for, and each finger moved the trip point less than the
+one before (up to 5.7 mV a step near zero at fast). The DAC is now built from copies of the tails:
+a positive bit sources current into so from copies of the PMOS tail on pg, a negative bit sinks it
+from so through copies of the NMOS tail on ng under an NMOS at vref, each bit behind one small
+switch on so that en gates as well as the code. The attempts below were run with the trim deck at
+every corner and vref and the slice deck at slow, on the schematic
+(``signoff sim signoff/umbraslicer.toml trim --corner CORNER --schematic``). Reach is measured from
+the trip point midway between codes +0 and -0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 30
+
+   * - DAC
+     - Largest step, 0.6 V, fast (mV)
+     - Trim margin, least (mV)
+     - Sourcing reach, fast / ss 0.65 V (mV)
+     - Slow delay, 0.6 V, +0 / -15 / +15 (ns)
+   * - Tail copies of 0.65 um and 1.3 um under 0.65 um at vref, switches 0.15 to 0.4 um
+     - steps fell from -8 to -7
+     - -2.78 (fast, 0.55 V)
+     -
+     - 0.851 / 0.884 / 0.861 (about)
+   * - Switches binary in width
+     - monotonic
+     - 0.96 (fast, 0.55 V)
+     -
+     - 16 to 33 ps slower
+   * - Devices at vref doubled, tail copies 0.18 to 0.26 um long
+     - 4.9 to 5.1
+     - more reach at slow
+     -
+     - not run
+   * - PMOS copies 0.6 um by 0.18 um in two fingers, NMOS copies 1.3 um under 0.36 um by 0.2 um at vref
+     - 3.00
+     - 2.71 (slow, 0.55 V)
+     - 16.4 / 47.1
+     - 0.851 / 0.884 / 0.861
+   * - As above, each sourcing unit a device at vref (0.6 um) under its tail copy
+     - 3.00
+     - sourcing reach at ss 0.65 V 4.9 mV
+     - 15.4 / 4.9
+     - not run
+   * - Device at vref 2.4 um under a 1.2 um tail copy
+     - 3.00
+     - 2.1 (slow, 0.55 V)
+     - 32.4 / 20.7
+     - 0.856 / 0.886 / 0.911
+   * - Device at vref 2.4 um above a 1.2 um tail copy (built)
+     - 3.00
+     - 2.95 (slow, 0.65 V)
+     - 30.0 / 22.7
+     - 0.855 / 0.886 / 0.886
+
+Tail copies in saturation do not follow the tails over corners, because the tails run deep in
+triode (ns sits 8 to 35 mV above ground). A copy of 0.18 um length carries up to four times more
+current for its width and length than one of 0.13 um at the slow corner and only 1.5 times more at
+fast, which lifted the slow reach, but copies of the tail alone then reached 47 mV at ss and vref
+0.65 V, where the stage starves, and only 16 mV above the fast corner's trip point at 0.6 V. The
+model bench's trim range row asks 4.5 sigma plus the systematic offset on both sides, 27 mV at
+fast, so the sourcing unit became a copy of the PMOS half-branch, as the sinking unit already was:
+a device at vref in series with the tail copy. Below the tail copy it put its own wide drain on d,
+which a code joins to so, and the slow delay at +15 rose by 50 ps; above it, with the tail copy's
+smaller drain on d, the delay at +15 is that of the tail copies alone. The built DAC has steps of
+at most 3.00, 1.41 and 2.32 mV at fast, slow and tt (vref 0.6 V, monotonic over every carry), half
+units of 0.51 to 0.52 of their own side's first step, and at least 2.95 mV of trim margin at every
+corner and vref, on the schematic.

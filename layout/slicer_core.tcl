@@ -9,8 +9,8 @@ array set size {
     pairn       {nmos 1.5 4}
     tgpn        {nmos 2.0 1}
     tgpp        {pmos 2.0 1}
-    tgnn        {nmos 1.25 1}
-    tgnp        {pmos 1.25 1}
+    tgnn        {nmos 2.0 1}
+    tgnp        {pmos 2.0 1}
     pullp       {pmos 0.5 1}
     pulln       {nmos 0.5 1}
     clamp       {pmos 0.3 1}
@@ -129,8 +129,9 @@ set size(pdummy) [lreplace $size(punit) 2 2 1]
 set size(ndummy) [lreplace $size(nunit) 2 2 1]
 
 # steering gates, {name a b c y}
-# The sourcing side's NAND3s drive its switch gates and are the slow kind. The sinking side's are small and
-# each is followed by a slow inverter.
+# The sourcing side's NAND3s drive its switch gates and are the slow kind, except on en, their third input,
+# which would otherwise carry five long gates. The sinking side's are small and each is followed by a slow
+# inverter.
 set nands {
     xs3 m3 sign en sp3b    xb3 m3 signb en sn3b    xs2 m2 sign en sp2b    xb2 m2 signb en sn2b
     xs1 m1 sign en sp1b    xb1 m1 signb en sn1b    xs0 m0 sign en sp0b    xb0 m0 signb en sn0b
@@ -155,10 +156,10 @@ foreach {gate a b c y} $nands {
     set pmos_key [steering_size $gate p]
     set nmos [list [list $nmos_key ${gate}_na $a [list $y *${gate}_mid1]] \
         [list $nmos_key ${gate}_nb $b [list ~${gate}_mid1 *${gate}_mid2]] \
-        [list $nmos_key ${gate}_nc $c [list ~${gate}_mid2 vss]]]
+        [list gaten ${gate}_nc $c [list ~${gate}_mid2 vss]]]
     set pmos [list [list $pmos_key ${gate}_pa $a [list vdd $y]] \
         [list $pmos_key ${gate}_pb $b [list $y vdd]] \
-        [list $pmos_key ${gate}_pc $c [list vdd $y]]]
+        [list gatep ${gate}_pc $c [list vdd $y]]]
     lassign [inverter_of $gate $y] inverter output
     if {$inverter ne ""} {
         lappend nmos [list slown ${inverter}_n $y [list $output vss]]

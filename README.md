@@ -40,7 +40,7 @@ range is not built yet, two aims of the architecture are missed, and `signoff/pe
 | Block | File | Function |
 |---|---|---|
 | bazes_stage | circuits/bazes_stage.spice | Shared PMOS and NMOS tails, two branches, self-bias node sb switched onto the tail gates through sbt by transmission gates, sleep pulls and a clamp that holds so at vdd. The PMOS tail and inputs sit in nw |
-| trim_dac | circuits/trim_dac.spice | 8, 4, 2 and 1 units and a 0.4 unit on each side, each an extra finger of the stage's input pair with its gate at vref: PMOS fingers from ps for negative codes (trip point falls) and NMOS fingers to ns for positive codes, each bit behind one switch onto sb, so that nothing of the DAC sits on so. The sourcing side's drain nodes have sleep pulls to vdd |
+| trim_dac | circuits/trim_dac.spice | 8, 4, 2 and 1 units and a half unit on each side, mirrored from the stage's tail bias: a positive code sources current into so from copies of the PMOS half-branch (a device at vref above a copy of the tail on pg), a negative code sinks it from so through copies of the NMOS tail on ng under a device at vref. Each bit sits behind one small switch on so, steered by the code and en, so every switch is off in sleep. The half unit on the sign's side is on only while cal is low. Nothing of the DAC sits on sb, ps or ns |
 | slicer_core | circuits/slicer_core.spice, layout/slicer_core.tcl | The stage and the DAC as one cell, the part that is drawn: a Magic script places and wires it, and `signoff` runs DRC, LVS and extraction on it |
 | well_bias | circuits/well_bias.spice | One PMOS diode below vdd, which sets nw about 0.59 V below vdd at ss and -20 C and less where the PMOS threshold is lower; a wake boost released by a sensing copy of the diode; nw at vdd in sleep |
 | input_mux | circuits/input_mux.spice | Data gate from pad to inp, calibration gate from vref to inp, matching gates on inm, and a decode that breaks before it makes at the wake and at both ends of a calibration. Its PMOS devices sit in nw |
