@@ -14,11 +14,11 @@ You can calibrate one sample again, for example the one with the largest offset,
 +--------+---------+-----------+------------+--------------------+--------+
 | Corner | Samples | Mean (mV) | Sigma (mV) | Largest offset (mV)| Sample |
 +========+=========+===========+============+====================+========+
-| tt     | 300     | +5.22     | 2.49       | +11.70             | 226    |
+| tt     | 300     | +5.59     | 2.51       | +13.62             | 1      |
 +--------+---------+-----------+------------+--------------------+--------+
-| slow   | 300     | -0.95     | 2.41       | -9.11              | 279    |
+| slow   | 300     | -0.33     | 2.45       | -8.15              | 18     |
 +--------+---------+-----------+------------+--------------------+--------+
-| fast   | 300     | +15.37    | 2.63       | +22.87             | 72     |
+| fast   | 300     | +15.17    | 2.59       | +23.64             | 1      |
 +--------+---------+-----------+------------+--------------------+--------+
 
 Trim range
@@ -31,9 +31,9 @@ at vref 0.6 V without mismatch, run at each corner by the same command. The trim
 +--------+-----------+-----------------+-----------------+-----------------+--------------+-------+
 | Corner | Step (mV) | 15.5 steps (mV) | Systematic (mV) | Needed (mV)     | Reach (mV)   | Holds |
 +========+===========+=================+=================+=================+==============+=======+
-| tt     | 3.924     | 60.82           | +5.33           | 16.53           | 35.95        | yes   |
+| tt     | 2.038     | 31.59           | +5.72           | 17.02           | 22.54        | yes   |
 +--------+-----------+-----------------+-----------------+-----------------+--------------+-------+
-| slow   | 2.058     | 31.90           | -0.84           | 11.70           | 17.67        | yes   |
+| slow   | 1.313     | 20.35           | -0.26           | 11.28           | 16.66        | yes   |
 +--------+-----------+-----------------+-----------------+-----------------+--------------+-------+
-| fast   | 5.245     | 81.30           | +15.44          | 27.25           | 50.81        | yes   |
+| fast   | 2.695     | 41.77           | +15.27          | 26.95           | 30.01        | yes   |
 +--------+-----------+-----------------+-----------------+-----------------+--------------+-------+
