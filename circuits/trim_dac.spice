@@ -6,12 +6,12 @@
 * and the tail copy sits next to d, because its drain is the smaller one that a code joins to so.
 .subckt trim_punit pg vref u d vdd nw
 xcascode u vref vdd nw sg13_lv_pmos w=2.4u l=0.13u ng=2  $ twice the tail copy, limits only where the pair starves
-xtail d pg u nw sg13_lv_pmos w=1.2u l=0.13u ng=2         $ +15 reaches 30 mV above the fast corner's offset at 0.6 V
+xtail d pg u nw sg13_lv_pmos w=1.14u l=0.13u ng=2        $ +15 reaches 30 mV above the fast corner's offset at 0.6 V
 .ends
 
 .subckt trim_phalf pg vref u d vdd nw
 xcascode u vref vdd nw sg13_lv_pmos w=1.2u l=0.13u       $ one finger of trim_punit
-xtail d pg u nw sg13_lv_pmos w=0.6u l=0.13u              $ as xcascode
+xtail d pg u nw sg13_lv_pmos w=0.57u l=0.13u            $ as xcascode
 .ends
 
 * sinking unit, a copy of the NMOS tail under a device at vref
@@ -127,8 +127,8 @@ xnh ng vref ch eh vss trim_nhalf
 * Every switch drain sits on so at every code, so they are kept small. A sinking switch drops enough to set
 * part of its bit's current, so bit 0's and the half unit's are lengthened: bit 0 gave the largest step at ff,
 * and the half unit must move the trip point half a step.
-xsp3 so sp3b d3 nw sg13_lv_pmos w=0.6u l=0.13u
-xsp2 so sp2b d2 nw sg13_lv_pmos w=0.3u l=0.13u
+xsp3 so sp3b d3 nw sg13_lv_pmos w=1.2u l=0.13u
+xsp2 so sp2b d2 nw sg13_lv_pmos w=0.6u l=0.13u
 xsp1 so sp1b d1 nw sg13_lv_pmos w=0.2u l=0.13u
 xsp0 so sp0b d0 nw sg13_lv_pmos w=0.15u l=0.13u
 xsph so sphb dh nw sg13_lv_pmos w=0.15u l=0.13u

@@ -977,3 +977,51 @@ smaller drain on d, the delay at +15 is that of the tail copies alone. The built
 at most 3.00, 1.41 and 2.32 mV at fast, slow and tt (vref 0.6 V, monotonic over every carry), half
 units of 0.51 to 0.52 of their own side's first step, and at least 2.95 mV of trim margin at every
 corner and vref, on the schematic.
+
+Drawn DAC missed the delay row at the slow corner
+-------------------------------------------------
+
+With the mirrored DAC drawn, a slice run at slow on the extracted core gave 0.962 ns at code +0 and
+1.003 ns at -15 (vref 0.6 V), against 0.851 and 0.884 ns on the schematic, and 1.517 ns at +15 and
+vref 0.65 V. so carried 12.8 fF of wiring, 4.1 fF of it to ps and 2.6 fF to ns, and the nets that a
+code joins to so carried 6 to 14 fF each. Each fF taken off so saved about 6 ps, and each fF off a
+d or e net, which sits behind a switch, about 0.8 ps. The redraw put the tail nodes' sources on a
+Metal1 comb under each device, so that no source stub runs beside so, and brought the switches and
+units closer together: so fell to 10.4 fF (2.3 fF to ps and 1.2 fF to ns), and the d and e nets
+to 2.3 to 7.5 fF each. The slow delay fell to 0.950 ns at +0 and 0.997 ns at +15, 3 ps inside the row. The rest came from the
+well bias (note "Well bias deepened at cold with a resistor").
+
+Well bias deepened at cold with a resistor
+------------------------------------------
+
+A PMOS diode alone cannot deepen the cold bias without deepening the hot one: at ss its level falls
+only 65 to 94 mV from -20 to 85 C for any width or length (DC operating points of the block), and
+an hv diode falls 145 mV but reaches 0.65 V only above about 600 um of width. The bias now comes
+from a 24/0.13 um diode with an rhigh resistor (0.5/1.2 um) between it and nw. The sink current and
+the resistor both fall with temperature, so the resistor's drop deepens nw at cold (0.644 V at ss
+and -20 C, against 0.589 V) and hardly at 85 C (0.497 V, against 0.503 V). The release copy has a
+short rhigh of its own, because a longer one delayed the release and overshot nw by up to 150 mV
+(attempts with 5 um copies and 11 um resistors). The well_bias bench now prints the forward current
+into nw, 0.26 to 0.29 uA while slicing at tt, slow and fast.
+
+On the extracted core at slow the largest delay over the trim range fell from 0.997 to 0.922 ns at
+vref 0.6 V and from 1.459 to 1.212 ns at 0.65 V (slice, ``--corner slow --at vref=0.6,0.65``). The
+supply at tt rose by about 5 uA. Two crossings move the wrong way and are on the pending list: at
+ss, 1.32 V and -20 C the sink current rises with vdd and the bias reaches 0.741 V (0.623 V before),
+beyond the 0.7 V that well_forward_bias holds at the corners, and at ss and 85 C the wake overshoots
+by 32.6 mV and settles in 5.33 ns (3.0 mV and 2.24 ns before). A sink mirrored from a
+supply-independent current would hold the first, and is a redesign of the block.
+
+Start-up slowed by the DAC's load on en, pg and ng
+--------------------------------------------------
+
+With the mirrored DAC drawn, the start-up bench at slow gave 12.99 ns against the 10 ns row (9.74
+ns on the schematic, where the steering gates' long devices carry no wiring). The bench drives en
+of both receivers from one kit buffer, and the five slow NAND3 gates, 0.3 by 4 um on every input,
+made en cross mid-supply 1.8 ns after its source. After that, pg and ng followed sb through the
+self-bias switches with a time constant of about 4 ns, because the DAC's tail copies add 19 um of
+gate to pg and 20 um to ng. An ideal nw step at the deeper bias still gave 11.3 to 11.6 ns, so the
+well bias was not the cause. The slow NAND3 gates are now short on en, their third input (the long
+pair still slows a switch's turn-on), and ng's self-bias switches are 2 um again, as pg's are. The
+start-up at slow is now 7.33 ns on the extracted core, and the self-bias loop's phase margin is at
+least 57.4 degrees at slow (vref 0.65 V).

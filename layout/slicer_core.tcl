@@ -14,16 +14,16 @@ array set size {
     pullp       {pmos 0.5 1}
     pulln       {nmos 0.5 1}
     clamp       {pmos 0.3 1}
-    punit       {pmos 0.6 2}
-    phalf       {pmos 0.6 1}
+    punit       {pmos 0.57 2}
+    phalf       {pmos 0.57 1}
     pcascode    {pmos 1.2 2}
     pcascodeh   {pmos 1.2 1}
     nunit       {nmos 0.65 2}
     nhalf       {nmos 0.65 1}
     ncascode    {nmos 0.18 2 0.2}
     ncascodeh   {nmos 0.18 1 0.2}
-    pswitch3    {pmos 0.6 1}
-    pswitch2    {pmos 0.3 1}
+    pswitch3    {pmos 1.2 1}
+    pswitch2    {pmos 0.6 1}
     pswitch1    {pmos 0.2 1}
     pswitch0    {pmos 0.15 1}
     pswitchh    {pmos 0.15 1}
@@ -172,10 +172,11 @@ foreach {gate a b c y} $nands {
 # Two switches can share a strip only while neither is wider than the other's contact strip (0.3 um at
 # least), because the narrower one's gate contact otherwise comes within 0.07 um of the wider one's
 # diffusion (Gat.d).
-set switch_groups {3 {2 1} {0 h}}
+# The sourcing side's bit 3 and bit 2 switches are too wide to share.
+array set switch_groups {p {3 2 {1 0} h} n {3 {2 1} {0 h}}}
 proc switch_row {type prefix} {
     set entries {}
-    foreach group $::switch_groups {
+    foreach group $::switch_groups($type) {
         lassign $group left right
         set gate [expr {$type eq "p" ? "sp${left}b" : "sn$left"}]
         lappend entries [list ${type}switch$left xs$type$left $gate [list $prefix$left so]]
