@@ -14,11 +14,11 @@ You can calibrate one sample again, for example the one with the largest offset,
 +--------+---------+-----------+------------+--------------------+--------+
 | Corner | Samples | Mean (mV) | Sigma (mV) | Largest offset (mV)| Sample |
 +========+=========+===========+============+====================+========+
-| tt     | 300     | +5.59     | 2.51       | +13.62             | 1      |
+| tt     | 300     | +5.67     | 2.41       | +11.37             | 219    |
 +--------+---------+-----------+------------+--------------------+--------+
-| slow   | 300     | -0.33     | 2.45       | -8.15              | 18     |
+| slow   | 300     | -0.31     | 2.36       | -6.03              | 73     |
 +--------+---------+-----------+------------+--------------------+--------+
-| fast   | 300     | +15.17    | 2.59       | +23.64             | 1      |
+| fast   | 300     | +15.29    | 2.51       | +21.72             | 11     |
 +--------+---------+-----------+------------+--------------------+--------+
 
 Trim range
@@ -31,9 +31,9 @@ at vref 0.6 V without mismatch, run at each corner by the same command. The trim
 +--------+-----------+-----------------+-----------------+-----------------+--------------+-------+
 | Corner | Step (mV) | 15.5 steps (mV) | Systematic (mV) | Needed (mV)     | Reach (mV)   | Holds |
 +========+===========+=================+=================+=================+==============+=======+
-| tt     | 2.038     | 31.59           | +5.72           | 17.02           | 22.54        | yes   |
+| tt     | 2.001     | 31.01           | +5.70           | 16.53           | 22.62        | yes   |
 +--------+-----------+-----------------+-----------------+-----------------+--------------+-------+
-| slow   | 1.313     | 20.35           | -0.26           | 11.28           | 16.66        | yes   |
+| slow   | 1.287     | 19.94           | -0.28           | 10.92           | 16.65        | yes   |
 +--------+-----------+-----------------+-----------------+-----------------+--------------+-------+
-| fast   | 2.695     | 41.77           | +15.27          | 26.95           | 30.01        | yes   |
+| fast   | 2.648     | 41.05           | +15.25          | 26.55           | 30.90        | yes   |
 +--------+-----------+-----------------+-----------------+-----------------+--------------+-------+
