@@ -5,13 +5,15 @@ umbraslicer is a single-ended data receiver for IHP SG13G2 that trims its own in
 wake-up. It slices 400 Mb/s data against a reference near mid-supply (vref 0.55 to 0.65 V) and
 drives a 50 fF next stage, from 1.08 to 1.32 V and -20 to 85 C, on sg13_lv devices. A
 self-biased complementary amplifier after Bazes compares the data pin with vref, and one inverter
-turns its output into full logic levels. The trim DAC switches extra fingers of the amplifier's input
-pair onto its bias branch, PMOS fingers for negative codes and NMOS fingers for positive ones. A
+turns its output into full logic levels. The trim DAC is mirrored from the amplifier's tail bias:
+a positive code sources current into the amplifier's output node from copies of its PMOS half-branch,
+a negative code sinks current from it through copies of its NMOS tail, each bit behind one small
+switch. A
 successive-approximation search in always-on logic sets the 5-bit signed code in about 22 cycles of
 a 20 MHz clock, and keeps the code for short sleeps, so that a wake with the stored code needs no
 clock.
 
-The PMOS half of the amplifier, the DAC's PMOS fingers, the mux's PMOS devices and the driver's PMOS sit
+The PMOS half of the amplifier, the DAC's PMOS copies, the mux's PMOS devices and the driver's PMOS sit
 in one n-well, which a well bias forward-biases while the receiver is awake. The bias is largest at
 the slow, cold corner, where the PMOS devices starve, and smallest at the fast, hot corner. In sleep
 the well is at vdd and every junction is off.
@@ -20,7 +22,7 @@ Key figures
 -----------
 
 The worst case over the corners and the 8-sample mismatch set of the clean-clone CI run at commit
-994af49 (``.ci/run``, which ends in ``signoff run`` on each configuration, SIGNOFF PASS), with the
+96c0f50 (``.ci/run``, which ends in ``signoff run`` on each configuration, SIGNOFF PASS), with the
 core (amplifier and trim DAC) drawn and extracted and the other blocks on the schematic.
 
 .. list-table::
@@ -31,28 +33,31 @@ core (amplifier and trim DAC) drawn and extracted and the other blocks on the sc
      - Value
      - Limit
    * - Input offset after calibration, vref 0.6 V
-     - 2.60 mV
+     - 1.82 mV
      - at most 4 mV
    * - tpLH + tpHL at vref 0.6 V, +-150 mV swing, 50 fF, code +0
-     - 0.883 ns
+     - 0.893 ns
      - at most 1.0 ns
    * - tpLH + tpHL at vref 0.6 V, largest over codes -15 to +15
-     - 0.924 ns
+     - 0.935 ns
      - at most 1.0 ns
    * - tpLH + tpHL at vref 0.55 and 0.65 V, largest over codes -15 to +15
-     - 1.166 ns
+     - 1.237 ns
      - at most 1.5 ns
    * - Enable to first correct bit, calibration included
      - 1.10 us
      - at most 1.5 us
    * - Enable to valid output with the stored code
-     - 3.97 ns
+     - 10.72 ns
      - at most 15 ns
    * - Supply current at 400 Mb/s, typical, code +0
-     - 345 uA
+     - 342 uA
      - at most 400 uA
-   * - Disabled current of the analog blocks, ff, 1.32 V, 85 C
-     - 169 nA
+   * - Supply current at 400 Mb/s, typical, codes -7 to +7
+     - 377 uA
+     - at most 400 uA
+   * - Disabled current of the analog blocks, ff, 1.32 V, 85 C, codes -15 and +15
+     - 168 nA
      - at most 200 nA
 
 Pins
@@ -119,7 +124,7 @@ Modes and sequencing
      - 1
      - 0
      - The analog blocks wake at once and the mux connects the data pin. out is valid within
-       3.97 ns at the worst corner.
+       10.72 ns at the worst corner (code -15 stored, pad 8 mV above its trip point).
    * - Wake with calibration
      - 1
      - 1
@@ -154,7 +159,7 @@ Sensitivities
 The trip point at a fixed code follows the reference less than one to one, because the systematic
 offset moves with vref. The table gives the mean of the trip points at codes +0 and -0 less vref
 (trim bench, extracted core, same CI run). A code stored at vref 0.6 V is therefore off by up to
-+9.2 mV at fast once vref has drifted to 0.55 V, about 1.8 mV for each 10 mV. A calibrating wake
++9.0 mV at fast once vref has drifted to 0.55 V, about 1.8 mV for each 10 mV. A calibrating wake
 trims at the vref it sees, so wake with calibration after vref has moved.
 
 .. list-table::
@@ -166,17 +171,17 @@ trims at the vref it sees, so wake with calibration after vref has moved.
      - vref 0.6 V (mV)
      - vref 0.65 V (mV)
    * - tt
-     - +8.64
-     - +5.33
-     - +0.77
+     - +9.02
+     - +5.70
+     - +1.37
    * - slow
-     - +2.01
-     - -0.84
-     - -3.07
+     - +2.42
+     - -0.28
+     - -2.54
    * - fast
-     - +24.64
-     - +15.44
-     - +9.63
+     - +24.21
+     - +15.25
+     - +9.61
 
 tpLH + tpHL at slow and vref 0.6 V rises by 47 ps for each 10 mV that vdd falls below 1.08 V at code
 +0 (0.883 ns at 1.08 V in the CI run, 0.931 ns at 1.07 V), and the largest over the trim range by
@@ -193,15 +198,16 @@ Behavioural model
 
 The Verilog-A model model/umbraslicer.va has the ports of umbraslicer_analog, so the logic drives
 it as it drives the transistors. OpenVAF compiles it (``make model``), and ngspice loads it through
-OSDI. It carries the input offset, the trim step with its half unit while cal is low, the gain of
+OSDI. It carries the input offset, each trim side's step with its half unit while cal is low, the gain of
 the stage and of the whole receiver, and a stage time constant and output resistance that set the
 delay. It is continuous in time, with no events. The model's guide (Behavioural model) gives its
 equations and limits. It has no supply current and no wake-up dynamics, so it serves calibration
 and slicing of an awake receiver.
 
 The model bench fits the parameters at each corner from runs of the extracted core with the other
-blocks on the schematic. The trip points at codes -15, -1, -0, +0, +1 and +15 give the offset, the
-step and the half unit. DC slopes give the gains, and the delays at +-75 and +-300 mV give the time
+blocks on the schematic. The trip points at codes -15, -1, -0, +0, +1 and +15 give the offset and
+each side's step and half unit, and the model's own trip points at those codes are held within
+0.5 mV of the transistors' (row model_trim_step). DC slopes give the gains, and the delays at +-75 and +-300 mV give the time
 constant and the output resistance. The model then calibrates with the logic through d_cosim and
 slices +-150 mV data, a swing that the fit never saw, and its tpLH + tpHL is held within 10% of the
 transistors' (rows model_delay and the model rows in the table above).
@@ -215,49 +221,61 @@ transistors' (rows model_delay and the model rows in the table above).
      - slow
      - fast
    * - Offset, trip points at +0 and -0 less vref (mV)
-     - +5.32
-     - -0.79
-     - +15.22
-   * - Trim step (mV)
-     - 2.154
-     - 1.133
-     - 2.976
-   * - Half unit (steps)
-     - 0.505
-     - 0.468
-     - 0.535
+     - +5.70
+     - -0.28
+     - +15.25
+   * - Step of sign 1 (mV)
+     - 1.439
+     - 1.177
+     - 1.969
+   * - Step of sign 0 (mV)
+     - 2.096
+     - 1.066
+     - 2.658
+   * - Half unit of sign 1 (steps of sign 1)
+     - 0.778
+     - 0.623
+     - 0.755
+   * - Half unit of sign 0 (steps of sign 0)
+     - 0.543
+     - 0.686
+     - 0.576
+   * - Model's trip points against the transistors' (mV), at most 0.5
+     - 0.113
+     - 0.081
+     - 0.172
    * - Gain, out against pad
-     - 358
-     - 475
-     - 264
+     - 359
+     - 484
+     - 262
    * - Stage gain, so against pad
      - 17.9
-     - 21.1
-     - 15.5
+     - 21.4
+     - 15.4
    * - Stage time constant (ps)
-     - 27.8
-     - 80.6
-     - 16.7
+     - 25.2
+     - 68.6
+     - 15.8
    * - Output resistance (kohm)
-     - 2.12
-     - 3.04
-     - 1.37
+     - 2.11
+     - 2.89
+     - 1.35
    * - tpLH + tpHL at +-150 mV, model after calibration (ns)
-     - 0.545
-     - 0.958
-     - 0.389
+     - 0.522
+     - 0.868
+     - 0.377
    * - tpLH + tpHL at +-150 mV, extracted core (ns)
-     - 0.544
-     - 0.993
-     - 0.387
+     - 0.521
+     - 0.893
+     - 0.375
    * - Model's delay error (%), at most 10
-     - 0.21
-     - 3.54
-     - 0.67
+     - 0.18
+     - 2.82
+     - 0.65
    * - Shorter trim reach less 4.5 sigma and the systematic offset (mV), at least 0
-     - 9.30
-     - 2.30
-     - 6.15
+     - 6.07
+     - 5.75
+     - 4.35
 
 Calibration yield
 -----------------
@@ -340,25 +358,30 @@ Layout
    :alt: slicer_core as drawn
 
 slicer_core, the amplifier and the trim DAC, is drawn in Magic from the kit's device generators
-(layout/slicer_core.tcl). The input pairs are common-centroid, and each side's DAC fingers sit in
-the stage's row of their type, interleaved about the weight-1 unit with dummies at the ends. The sign-off run's DRC, LVS and
-extraction of the core pass (slicer_core configuration), and every row that holds the core uses
-the extracted netlist with its wiring capacitance.
+(layout/slicer_core.tcl). The input pairs are common-centroid. Each side's DAC tail copies sit in
+the stage's row of their type in one array, common-centroid about the weight-1 unit with dummies at
+the ends, with each bit's devices at vref beside the array and the switches sharing so's drain
+strips where the rules allow. The sign-off run's DRC, LVS and extraction of the core pass
+(slicer_core configuration), and every row that holds the core uses the extracted netlist with its
+wiring capacitance.
 
 Open items
 ----------
 
-The second, 1.8 V input range on sg13_hv devices is not built. Three aims are missed after the
+The second, 1.8 V input range on sg13_hv devices is not built. Two aims are missed after the
 recorded attempts, and no row of the specification depends on them. The systematic offset at vref
-0.6 V is -0.8, +5.3 and +15.4 mV at slow, tt and fast against an aim of 2 mV, and the trim range
-covers it at every corner and vref (row trim_margin, 0.25 mV to spare at the least, at fast and vref 0.55 V). The largest
-tpLH + tpHL over the trim range at slow is 0.924 ns against an aim of 0.90 ns (the 1.0 ns row
-holds). The offset after calibration reaches 2.60 mV at fast against the 2 mV stretch, because the
-finger DAC's steps near zero reach 5.7 mV there (the 4 mV row holds).
+0.6 V is -0.3, +5.7 and +15.2 mV at slow, tt and fast against an aim of 2 mV, and the trim range
+covers it at every corner and vref (row trim_margin, 3.48 mV to spare at the least, at slow and
+vref 0.55 V). The largest tpLH + tpHL over the trim range at slow is 0.935 ns against an aim of 0.90
+ns (the 1.0 ns row holds).
 
-The supply current at 400 Mb/s is 345 uA at tt with code +0, the row's case. It moves with the
-code, because the fingers widen one side of the pair: 316 uA at code -15 and 506 uA at +15 at tt
-(slice bench). A receiver whose
-mismatch calls for a large positive code therefore draws more than the 400 uA of the row at tt. The logic's leakage in sleep,
+The well bias misses two rows at crossings of the supply and temperature ranges that the corners
+leave out. At ss, 1.08 V and 85 C the well settles in 6.41 ns with 35.4 mV of overshoot (5 ns and
+10 mV at the corners), and at ss, 1.32 V and -20 C its forward bias reaches 0.741 V (0.7 V at the
+corners). The receiver slices correctly at both (design notes, crossings).
+
+The supply current at 400 Mb/s moves with the code, 342 uA at tt with code +0, 377 uA at -7 and
+360 uA at +7, and 415 uA at +15 and -15 (slice bench), so a receiver whose mismatch calls for a
+full-scale code at tt draws a little more than the 400 uA of the row. The logic's leakage in sleep,
 1738 nA at the fast corner, is about ten times that of the analog blocks and is reported, not
 limited.

@@ -772,12 +772,27 @@ meet the trials, so the check would see less. A 100 MHz search saves about 15% b
 0.1 mV at slow within a cycle.
 
 The clean-clone CI at commit bab2c3d took 7,947 CPU seconds (7,886 user and 61 system under
-/usr/bin/time) and 23 minutes 12 seconds on 8 cores, alone on the machine, against the 6,000 s that
-the plan gives the 1.2 V range. The run at 994af49, with the same circuits and benches and a new
-mismatch record, took 8,036 CPU seconds. The table gives each bench's runs in that run's sign-off
-folder, timed from the start and end of each ngspice run's files. About six runs shared the 8
-cores, so each time is close to the run's CPU time. The build, the flow (66 s), pytest (31 s), the
-model bench and the logic bench take the rest.
+/usr/bin/time) and 23 minutes 12 seconds on 8 cores, alone on the machine that submitted it, and
+the run at 994af49 8,036 CPU seconds there, against the 6,000 s that the plan gives the 1.2 V
+range. The same circuits and benches took 4,630 CPU seconds on another host.
+
+The mirrored DAC's receiver cuts the calib deck. The lock's offset_untrimmed row reads the trip
+bench, so calib sleeps until its calibrating wake and drops the stored-code wake and the two trip
+ramps before it, its record ends 60 ns after the search with one ramp of 40 mV up and down, and its
+data-gate, kick and pad-charge rows run on the 8 samples in place of three nominal runs. The drift
+rows' slice runs take codes -15, +0 and +15 only, because in every five-code run -7 and +7 were
+never slower than both neighbours, and the sleep bench's second code averages over two periods.
+Against that, the sleep bench holds two codes, the wake bench a fourth case, and .ci/run runs
+``make function`` before ``make test``.
+
+The clean-clone CI at commit 96c0f50 took 4,574 CPU seconds (4,512 user and 62 system under
+/usr/bin/time, with an empty HOME) and 16 minutes 31 seconds on this machine's 8 cores, with
+nothing else running. The table gives each bench's runs in that run's sign-off folder, timed from
+the writing of each run's deck to the end of its log, one core a run. The build, the flow for the
+gate netlist, pytest, ``make function`` (one function run at tt) and the slicer_core sign-off take
+the rest. The host matters as much as the benches: the finger DAC's receiver took 1.7 times as
+much CPU time on the machine that submitted it as on the host that gave 4,630 s, and a host that
+slow would put this run near 7,900 s.
 
 .. list-table::
    :header-rows: 1
@@ -787,56 +802,59 @@ model bench and the logic bench take the rest.
      - Runs
      - Seconds
    * - calib
-     - 27
-     - 2,930
+     - 24
+     - 987
    * - slice
      - 10
-     - 1,127
-   * - function
-     - 3
-     - 836
-   * - wake
-     - 3
-     - 457
+     - 521
    * - sleep
      - 3
-     - 407
-   * - fault dac_units_half (trim)
-     - 10
-     - 334
-   * - fault wake_pg_held (start-up)
-     - 4
-     - 334
-   * - abort
-     - 1
-     - 286
+     - 477
+   * - function
+     - 3
+     - 408
+   * - wake
+     - 3
+     - 369
    * - trim
      - 9
-     - 272
+     - 222
+   * - abort
+     - 1
+     - 212
+   * - fault dac_units_half (trim)
+     - 9
+     - 184
    * - startup
      - 3
-     - 250
+     - 185
+   * - model
+     - 3
+     - 167
+   * - fault wake_pg_held (start-up)
+     - 3
+     - 165
+   * - trip
+     - 24
+     - 159
    * - well_bias
      - 3
-     - 131
-   * - trip
-     - 8
-     - 96
+     - 104
+   * - flow
+     - 1
+     - 59
    * - stability
      - 9
-     - 63
+     - 35
    * - mux
      - 3
-     - 37
+     - 18
    * - driver
      - 3
-     - 9
-   * - fault logic_sign_inverted (logic bench)
-     - 1
-     - 7
+     - 3
 
-The 27 runs of the calib deck (the 8-sample set and the nominal sample at each corner, about 105 s
-each on the extracted core) are 39% of the total, and the offset rows need all of them.
+The 24 runs of the calib deck now take about 41 s each on the extracted core, against about 105 s
+before, and are 25% of the benches' time.
 
 Mismatch samples renumbered by a layout change
 ----------------------------------------------
@@ -1025,3 +1043,17 @@ well bias was not the cause. The slow NAND3 gates are now short on en, their thi
 pair still slows a switch's turn-on), and ng's self-bias switches are 2 um again, as pg's are. The
 start-up at slow is now 7.33 ns on the extracted core, and the self-bias loop's phase margin is at
 least 57.4 degrees at slow (vref 0.65 V).
+
+Sourcing side not monotonic at ff, 1.08 V and 85 C
+--------------------------------------------------
+
+The crossings run of the mirrored DAC (trim bench, ``--corner fast --at vdd=1.08``) found the
+trip point at code +8 0.20 mV below that at +7, and only 0.12 mV between +3 and +4, with the first
+sourcing step at 3.23 mV against the 3.2 mV of trim_step_max. At 1.08 V the sourcing stack (the
+device at vref, the tail copy and the switch) has about 0.48 V above so, and the 0.6 and 0.3 um
+switches of bits 3 and 2 dropped enough of it to starve their eight and four units. They are now
+1.2 and 0.6 um, which no longer share an so strip with their neighbours, and the tail copies are
+1.14 um in place of 1.2 um. At the crossing the steps at the carries are then 3.07 mV (+3 to +4)
+and 2.75 mV (+7 to +8), the largest step 3.14 mV, and at the corners the largest step stays 3.00 mV
+(schematic). The wider switches cost 10 to 13 ps at slow on the extracted core (0.922 to 0.935 ns
+over the trim range).

@@ -6,9 +6,9 @@ the plan added three cases (S1 to S3). The table gives each failing case, its se
 the test or run that covers it now. Figures in this table and in the first-cut review below come
 from the clean-clone sign-off run at commit 9068750, with the core extracted and the other blocks on
 the schematic, unless an entry says that a figure is the first cut's. The trim DAC was rebuilt after
-that run (see the review of the finished receiver, at the end), and the figures of that review come
-from the clean-clone run that the README names under Results. Work that waits for a later stage
-stands on the pending list.
+that run twice (see the reviews of the finished receiver and of the finger DAC, at the end), and
+the figures of the last review come from the clean-clone run that the README names under Results.
+Work that waits for a later stage stands on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -233,8 +233,11 @@ Review of the finished receiver
 
 The receiver as first signed off was reviewed again, by what-if runs of the slice bench at slow on
 the extracted core, by checks of the trim range at every reference level and by the cost of its CI.
-The trim DAC was rebuilt for it (design notes, "Trim DAC rebuilt for delay and range"). Figures come
-from the clean-clone run that the README names under Results unless an entry names another run.
+The trim DAC was rebuilt for it as extra fingers of the input pair (design notes, "Trim DAC rebuilt
+for delay and range"). Figures in this table come from the clean-clone run at commit 994af49 with
+that finger DAC, unless an entry names another run. The finger DAC was in turn replaced by the DAC
+mirrored from the tail bias, and the review of the finger DAC below gives the figures of the
+receiver as it stands.
 
 .. list-table::
    :header-rows: 1
@@ -275,7 +278,8 @@ from the clean-clone run that the README names under Results unless an entry nam
    * - H4
      - A deeper well bias through a smaller diode settles late and leaks when hot.
      - medium
-     - Not taken. The well bias is unchanged, and the delay closed without it.
+     - Not taken then, because the delay closed without it. The mirrored DAC's receiver later
+       deepens the cold bias with a resistor under the diode, which stays shallow when hot (L3).
      - well_settle at every corner: 1.04, 4.28 and 1.26 ns at tt, slow and fast against 5 ns.
    * - H5
      - A code stored at vref 0.6 V is up to 8.7 mV off at 0.55 V.
@@ -318,3 +322,101 @@ from the clean-clone run that the README names under Results unless an entry nam
        first bit.
      - first_bit at every corner from the function bench: 1.100 us at tt, slow and fast. tests/test_bits.py checks the
        measurement on known answers.
+
+Review of the finger DAC
+------------------------
+
+The receiver with the finger DAC signed off, but its DAC was not the one that the specification
+asks for, and it gave back the offset after calibration. The DAC was rebuilt as copies of the tail
+bias (design notes, "Trim DAC mirrored from the tail bias"), and the core drawn again. Figures come
+from the clean-clone run that the README names under Results unless an entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - Case
+     - Finding
+     - Severity
+     - Fix
+     - Test or run
+   * - K1
+     - The DAC's units took a share of the tail's current with their gates at vref, which is not
+       a DAC mirrored from the tail bias.
+     - high
+     - A positive bit sources into so from copies of the PMOS half-branch (a device at vref above
+       a copy of the tail on pg), a negative bit sinks from so through copies of the NMOS tail on
+       ng under a device at vref. Nothing of the DAC sits on sb, ps or ns.
+     - The netlist (circuits/trim_dac.spice) read against the specification's words, and the rows
+       of K2 to K4.
+   * - K2
+     - Each finger moved the trip point less than the one before, up to 5.7 mV a step near zero
+       at fast, and the offset after calibration rose to 2.60 mV.
+     - high
+     - Copies of the tails give even steps. The sourcing side's wide switches for bits 3 and 2
+       keep it monotonic at ff, 1.08 V and 85 C.
+     - Row trim_step_max at every corner (vref 0.6 V, both sides of zero and of every binary
+       carry): at most 2.32, 1.33 and 3.00 mV at tt, slow and fast, monotonic. offset_trimmed_stretch over the 8-sample set: at most 1.21, 0.84 and 1.82 mV at tt, slow and fast, within the 2 mV stretch.
+   * - K3
+     - The supply at tt moved from 316 to 506 uA with the code, and a comment claimed that the code
+       left the tails' bias alone.
+     - medium-high
+     - The units are copies of the tails into so, and slice prints the supply at codes -7, +0 and +7.
+       Comments say what a run showed.
+     - Row supply_current_trim_range at tt: 376.5 uA at -7, 342.2 uA at +0 and 360.1 uA at +7 (415.4 uA at +15 and -15, outside the row).
+   * - K4
+     - The record's sigma rose by 15% with no cause found, and the range margin was 0.25 mV.
+     - medium
+     - The group study (design notes, "Share of the mismatch by device group") found the input
+       pairs carrying the whole sigma, and the same pair instances giving 2.25 to 2.52 mV on other
+       seeds, so the rise was the sample set's. trim_margin now holds 1 mV.
+     - Row trim_margin at 1.0 mV at every corner and vref 0.55, 0.6 and 0.65 V: 3.48 mV at the least (slow, 0.55 V). The
+       mismatch record on the final core: 2.41, 2.36 and 2.51 mV at tt, slow and fast.
+   * - K5
+     - The model carried one step, so the yield record did not describe the DAC.
+     - medium
+     - The model carries each side's step and half unit, fitted so that its trip points match
+       the transistors' at codes -15, -1, -0, +0, +1 and +15.
+     - Row model_trim_step (0.5 mV) at every corner: 0.113, 0.081 and 0.172 mV at tt, slow and fast. ``make yield`` again (doc/yield.rst).
+   * - K6
+     - The CI's CPU time depends on the host, and the 1.2 V range was about 2,000 s over its
+       budget on the machine that submits.
+     - medium-high
+     - calib drops its stored-code wake, its ramps before the calibrating wake and its three
+       nominal runs, the drift rows run codes -15, +0 and +15 only, and the sleep bench's second
+       code averages over two periods.
+     - /usr/bin/time on the clean-clone CI: 4,574 CPU seconds and 16.5 minutes on this machine's 8 cores, alone. The design notes ("Cost of the CI") give
+       each bench's share.
+   * - K7
+     - ``make function``, the README's first command, failed in a fresh clone for want of the
+       layout.
+     - medium
+     - The target draws the layout first, and .ci/run runs it before ``make test``.
+     - .ci/run in the clean clone.
+   * - L1
+     - The sleep row was measured at code +15, and at -15 the receiver drew 201.3 nA at fast.
+     - high
+     - en gates every DAC switch, so the DAC draws the same asleep at every code. The sleep bench
+       holds codes -15 and +15, each with the pad at 0 V, at vdd and toggling, and the wake bench
+       wakes with -15 stored as well as +15.
+     - Row sleep_current at fast, the largest of six cases: 167.6 nA. wake_stored: 10.72 ns at slow, from the case with -15 stored.
+   * - L2
+     - A sinking half unit of 0.4 left up to 0.6 of a step after calibration.
+     - high
+     - Each half unit is one finger of its side's unit, and trim prints its move against the
+       code-0 trip point with cal high.
+     - Rows trim_half_unit_sourcing and trim_half_unit_sinking (0.45 to 0.55) at every corner:
+       0.511 to 0.519 of a step.
+   * - L3
+     - The candidate's switch drains on so would leave about 50 ps for the drawn path.
+     - medium-high
+     - Each side's switches share so's drain strips where the rules allow, the tail nodes' sources
+       run on a comb under each device, and a deeper cold well bias (design notes) pays for the
+       rest.
+     - Row delay_trim_range at slow, extracted core: 0.935 ns (code +15) against the 1.0 ns row and the
+       0.90 ns aim, which stays on the pending list.
+   * - L4
+     - With the 1.2 V range over its share, the 1.8 V range would have about 2,000 s.
+     - medium-high
+     - As K6.
+     - As K6.

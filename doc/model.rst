@@ -126,60 +126,56 @@ to codes +15 and -15, on transistors, less 4.5 sigma of the mismatch record at t
 size of the systematic offset, must be at least 0 mV (row model_trim_range). The planted fault
 dac_units_half draws and specifies the DAC units at half their widths and fails this row.
 
-A bench run takes about 30 s a corner on one core on the schematic. The figures below come from
-``signoff sim signoff/umbraslicer.toml model --corner CORNER --schematic``, with every block on its
-schematic and the trim DAC as first mirrored from the tail bias (8, 4, 2 and 1 units of 0.65 um
-PMOS and 1.3 um NMOS tails, half units of 0.5 of a unit sourcing and 0.4 sinking). With these sizes the trim range
-misses its row at tt and fast.
+A bench run takes about 50 s a corner on one core with the extracted core. The figures below come
+from the model bench of the clean-clone CI run at commit 96c0f50 (``signoff run``), with the core
+extracted and the other blocks on the schematic.
 
-+-----------------------------------------------------------------+-------+-------+--------+
-| Figure                                                          | tt    | slow  | fast   |
-+=================================================================+=======+=======+========+
-| Offset, trip points at +0 and -0 less vref (mV)                 | +5.44 | -0.55 | +15.34 |
-+-----------------------------------------------------------------+-------+-------+--------+
-| Step of sign 1, step_plus (mV)                                  | 1.015 | 1.124 | 1.305  |
-+-----------------------------------------------------------------+-------+-------+--------+
-| Step of sign 0, step_minus (mV)                                 | 1.669 | 0.911 | 2.377  |
-+-----------------------------------------------------------------+-------+-------+--------+
-| Half unit of sign 1, half_plus (steps)                          | 0.757 | 0.525 | 0.899  |
-+-----------------------------------------------------------------+-------+-------+--------+
-| Half unit of sign 0, half_minus (steps)                         | 0.477 | 0.560 | 0.546  |
-+-----------------------------------------------------------------+-------+-------+--------+
-| Model's trip points against the transistors' (mV), at most 0.5  | 0.125 | 0.141 | 0.256  |
-+-----------------------------------------------------------------+-------+-------+--------+
-| Code of that largest difference                                 | -1    | +0    | -1     |
-+-----------------------------------------------------------------+-------+-------+--------+
-| Gain, out against pad                                           | 357   | 478   | 262    |
-+-----------------------------------------------------------------+-------+-------+--------+
-| Stage gain, so against pad                                      | 17.9  | 21.2  | 15.4   |
-+-----------------------------------------------------------------+-------+-------+--------+
-| tau (ps)                                                        | 22.1  | 62.5  | 13.9   |
-+-----------------------------------------------------------------+-------+-------+--------+
-| rout (kohm)                                                     | 2.00  | 2.91  | 1.27   |
-+-----------------------------------------------------------------+-------+-------+--------+
-| Transistors, tpLH + tpHL at +-75 mV (ns), fitted                | 0.592 | 1.144 | 0.414  |
-+-----------------------------------------------------------------+-------+-------+--------+
-| Transistors, tpLH + tpHL at +-300 mV (ns), fitted               | 0.399 | 0.648 | 0.290  |
-+-----------------------------------------------------------------+-------+-------+--------+
-| Transistors, tpLH + tpHL at +-150 mV (ns), judged               | 0.485 | 0.849 | 0.347  |
-+-----------------------------------------------------------------+-------+-------+--------+
-| Model with the logic, tpLH + tpHL at +-150 mV (ns)              | 0.486 | 0.829 | 0.350  |
-+-----------------------------------------------------------------+-------+-------+--------+
-| Model's error (%), at most 10                                   | 0.22  | 2.41  | 0.71   |
-+-----------------------------------------------------------------+-------+-------+--------+
-| Code after calibration                                          | -3    | +0    | -6     |
-+-----------------------------------------------------------------+-------+-------+--------+
-| Shorter trim reach on transistors (mV)                          | 15.90 | 14.11 | 20.61  |
-+-----------------------------------------------------------------+-------+-------+--------+
-| Reach less 4.5 sigma and the systematic offset (mV), at least 0 | -0.75 | 2.71  | -6.56  |
-+-----------------------------------------------------------------+-------+-------+--------+
++-----------------------------------------------------------------+--------+--------+--------+
+| Figure                                                          | tt     | slow   | fast   |
++=================================================================+========+========+========+
+| Offset, trip points at +0 and -0 less vref (mV)                 | +5.70  | -0.28  | +15.25 |
++-----------------------------------------------------------------+--------+--------+--------+
+| Step of sign 1, step_plus (mV)                                  | 1.439  | 1.177  | 1.969  |
++-----------------------------------------------------------------+--------+--------+--------+
+| Step of sign 0, step_minus (mV)                                 | 2.096  | 1.066  | 2.658  |
++-----------------------------------------------------------------+--------+--------+--------+
+| Half unit of sign 1, half_plus (steps)                          | 0.778  | 0.623  | 0.755  |
++-----------------------------------------------------------------+--------+--------+--------+
+| Half unit of sign 0, half_minus (steps)                         | 0.543  | 0.686  | 0.576  |
++-----------------------------------------------------------------+--------+--------+--------+
+| Model's trip points against the transistors' (mV), at most 0.5  | 0.113  | 0.081  | 0.172  |
++-----------------------------------------------------------------+--------+--------+--------+
+| Gain, out against pad                                           | 359    | 484    | 262    |
++-----------------------------------------------------------------+--------+--------+--------+
+| Stage gain, so against pad                                      | 17.9   | 21.4   | 15.4   |
++-----------------------------------------------------------------+--------+--------+--------+
+| tau (ps)                                                        | 25.2   | 68.6   | 15.8   |
++-----------------------------------------------------------------+--------+--------+--------+
+| rout (kohm)                                                     | 2.11   | 2.89   | 1.35   |
++-----------------------------------------------------------------+--------+--------+--------+
+| Transistors, tpLH + tpHL at +-75 mV (ns), fitted                | 0.640  | 1.220  | 0.450  |
++-----------------------------------------------------------------+--------+--------+--------+
+| Transistors, tpLH + tpHL at +-300 mV (ns), fitted               | 0.427  | 0.670  | 0.311  |
++-----------------------------------------------------------------+--------+--------+--------+
+| Transistors, tpLH + tpHL at +-150 mV (ns), judged               | 0.521  | 0.893  | 0.375  |
++-----------------------------------------------------------------+--------+--------+--------+
+| Model with the logic, tpLH + tpHL at +-150 mV (ns)              | 0.522  | 0.868  | 0.377  |
++-----------------------------------------------------------------+--------+--------+--------+
+| Model's error (%), at most 10                                   | 0.18   | 2.82   | 0.65   |
++-----------------------------------------------------------------+--------+--------+--------+
+| Code after calibration                                          | -2     | +0     | -5     |
++-----------------------------------------------------------------+--------+--------+--------+
+| Shorter trim reach on transistors (mV)                          | 22.61  | 16.65  | 30.90  |
++-----------------------------------------------------------------+--------+--------+--------+
+| Reach less 4.5 sigma and the systematic offset (mV), at least 0 | 6.07   | 5.75   | 4.35   |
++-----------------------------------------------------------------+--------+--------+--------+
 
 Limits of the model
 -------------------
 
 The trim is linear on each side of the model. On transistors each side's first step is longer
-than its mean step to full scale (at fast, 1.565 against 1.305 mV on sign 1 and 2.889 against
-2.377 mV on sign 0), so a straight line per side leaves the differences that model_trim_step_mv
+than its mean step to full scale (at fast in the same run, 2.23 against 1.97 mV on sign 1 and 3.00
+against 2.66 mV on sign 0), so a straight line per side leaves the differences that model_trim_step_mv
 reports at the six codes. The codes between them are not compared, and the range row takes the
 reach from the transistors.
 

@@ -14,9 +14,10 @@ vdd in sleep. The core (stage and trim DAC) is drawn in Magic and its extracted 
 wiring capacitance, stands in every sign-off row that uses it. The logic is placed and routed by
 the kit's stock OpenROAD flow, and the sleep bench runs the flow's final netlist on the kit's cell
 SPICE. A Verilog-A model of the receiver (model/umbraslicer.va, compiled with OpenVAF) takes its
-offset, trim step, gain and delay from block runs at each corner, calibrates with the logic through
+offset, each trim side's step and half unit, gain and delay from block runs at each corner, calibrates with the logic through
 d_cosim, and carries `make yield`, the calibration-yield record in doc/yield.rst. The 1.8 V input
-range is not built yet, two aims of the architecture are missed, and `signoff/pending` lists each of them.
+range is not built yet, two aims of the architecture and two crossings of the well bias are missed, and
+`signoff/pending` lists each of them.
 
 ## Block diagram
 
@@ -58,61 +59,57 @@ outputs reaches the analog blocks through a kit buffer.
 The datasheet, doc/datasheet.rst, gives every row of both sign-off configurations at every corner,
 with its limit, its margin, its source (model, schematic or extracted core) and the run that made
 it, and the behavioural model's figures, the calibration-yield record and the main curves. Its
-figures come from one clean-clone CI run (`.ci/run`, which calls `make test` and so `signoff run`
-on each configuration), on 2026-12-26 at commit 994af49, which ended in SIGNOFF PASS for slicer_core
-and for umbraslicer (35 of 35 rows, 3 of 3 planted faults caught). It took 8,036 CPU seconds (user
-plus system under /usr/bin/time, with an empty HOME) and 26 minutes 24 seconds on 8 cores, which
-also ran two other simulations at the time. The run before it, at bab2c3d (the same circuits and
-benches, with the mismatch record of the previous core), took 7,947 CPU seconds and 23 minutes 12
-seconds on an otherwise idle machine. Both are over the 6,000 s that the plan gives the 1.2 V
-range, and the design notes ("Cost of the CI") give each bench's share. Every bench that holds the core runs the extracted slicer_core (devices and wiring
-capacitance from the drawn layout) with the other blocks on the schematic, which the sign-off
-report calls "met on the schematic" because not every block is drawn. The binding rows at their
-worst corner:
+figures come from one clean-clone CI run (`.ci/run`, which calls `make function` and then `make
+test` and so `signoff run` on each configuration), on 2026-12-26 at commit 96c0f50, which ended in
+SIGNOFF PASS for slicer_core and for umbraslicer (40 of 40 rows, 3 of 3 planted faults caught).
+It took 4,574 CPU seconds (4,512 user and 62 system under /usr/bin/time, with an empty HOME) and
+16 minutes 31 seconds on this machine's 8 cores, with nothing else running, against the 6,000 s
+that the plan gives the 1.2 V range. The design notes ("Cost of the CI") give each bench's share.
+Every bench that holds the core runs the extracted slicer_core (devices and wiring capacitance from
+the drawn layout) with the other blocks on the schematic, which the sign-off report calls "met on
+the schematic" because not every block is drawn. The binding rows at their worst corner:
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| Offset after calibration at vref 0.6 V, 8 samples | at most 4 mV | 2.60 mV | fast |
+| Offset after calibration at vref 0.6 V, 8 samples | at most 4 mV | 1.82 mV | fast |
 | Enable to first correct bit, calibration included | at most 1.5 us | 1.10 us | every corner |
-| Enable to valid output with the stored code | at most 15 ns | 3.97 ns | slow |
-| tpLH + tpHL at vref 0.6 V, code +0 | at most 1.0 ns | 0.883 ns | slow |
-| tpLH + tpHL at vref 0.6 V, largest over codes -15 to +15 | at most 1.0 ns | 0.924 ns | slow |
-| tpLH + tpHL at vref 0.55 and 0.65 V, largest over the trim range | at most 1.5 ns | 1.166 ns | slow |
-| Trim reach beyond 4.5 sigma of the mismatch record, vref 0.55 to 0.65 V | at least 0 mV | 0.25 mV | fast |
-| Supply current at 400 Mb/s, code +0 | at most 400 uA | 345 uA | tt |
-| Disabled current of the analog blocks | at most 200 nA | 169 nA | fast |
-| Self-bias settling after enable | at most 10 ns | 8.60 ns | slow |
-| Phase margin of the self-bias loop | at least 45 degrees | 48.2 degrees | slow |
+| Enable to valid output with the stored code | at most 15 ns | 10.72 ns | slow |
+| tpLH + tpHL at vref 0.6 V, code +0 | at most 1.0 ns | 0.893 ns | slow |
+| tpLH + tpHL at vref 0.6 V, largest over codes -15 to +15 | at most 1.0 ns | 0.935 ns | slow |
+| tpLH + tpHL at vref 0.55 and 0.65 V, largest over the trim range | at most 1.5 ns | 1.237 ns | slow |
+| Largest one-code trim step at vref 0.6 V | at most 3.2 mV | 3.00 mV | fast |
+| Trim reach beyond 4.5 sigma of the mismatch record, vref 0.55 to 0.65 V | at least 1 mV | 3.48 mV | slow |
+| Supply current at 400 Mb/s, code +0 | at most 400 uA | 342 uA | tt |
+| Supply current at 400 Mb/s, codes -7, +0 and +7 | at most 400 uA | 377 uA | tt |
+| Disabled current of the analog blocks, codes -15 and +15 | at most 200 nA | 168 nA | fast |
+| Self-bias settling after enable | at most 10 ns | 7.30 ns | slow |
+| Phase margin of the self-bias loop | at least 45 degrees | 58.1 degrees | slow |
 | PRBS7 bits after calibration | 127 of 127 | 127 | every corner |
-| Model's tpLH + tpHL against the transistors' | at most 10% | 2.98% | slow |
+| Model's tpLH + tpHL against the transistors' | at most 10% | 2.82% | slow |
+| Model's trip points against the transistors' | at most 0.5 mV | 0.17 mV | fast |
 | Logic's routing violations, slack at slow and fast | 0, at least 0 ns | 0, 0.48 ns, 0.20 ns | one flow run |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | one run |
 
-The trim DAC's units are extra fingers of the input pair, so nothing of it loads so, and the delay
-moves by 31 ps from code +0 to +15 at slow (40 ps to -15). The logic's leakage in sleep, which is
-reported and not limited, is 1738 nA at the fast corner on the flow's placed cells, about ten times
-the analog blocks' 169 nA.
+The trim DAC is mirrored from the stage's tail bias, and its steps are even to within the first
+step's excess on each side: at most 3.00, 1.33 and 2.32 mV at fast, slow and tt, with each half
+unit at 0.51 to 0.52 of its own side's first step. Its switch drains sit on so, and the delay at
+slow moves by 41 ps from code +0 to +15 (38 ps to -15). The offset after calibration is within the
+2 mV stretch at every corner (1.82 mV at worst). The logic's leakage in sleep, which is reported
+and not limited, is 1738 nA at the fast corner on the flow's placed cells, about ten times the
+analog blocks' 168 nA.
 
-Aims of the architecture that are missed stand on `signoff/pending` with their figures: the
-systematic offset (-0.8, +5.3 and +15.4 mV at slow, tt and fast against 2 mV), the largest delay
-over the trim range at slow (0.924 ns against 0.90 ns), and the 2 mV stretch of the offset after
-calibration (2.60 mV at fast). The second, 1.8 V input range is on the list as well. `make yield`
-calibrated the model 10,000 times a corner with offsets drawn from the mismatch record: every wake
-ended within 4 mV, and 93.41%, 100% and 74.31% within 2 mV at tt, slow and fast (doc/yield.rst).
+Items on `signoff/pending`, each with its figures: two aims of the architecture that are missed,
+the systematic offset (-0.3, +5.7 and +15.2 mV at slow, tt and fast against 2 mV) and the largest
+delay over the trim range at slow (0.935 ns against 0.90 ns); the well bias at two crossings of the
+supply and temperature ranges; and the second, 1.8 V input range. @YIELD@
 
 ### Mismatch and crossings
 
 `make mismatch` runs the trip bench on 300 mismatch samples at each corner and writes the mismatch
-record (doc/mismatch.rst), whose sigma the trim_margin row uses: 2.49, 2.41 and 2.63 mV at tt,
-slow and fast, around means of +5.22, -0.95 and +15.37 mV. `make calib-sample SAMPLE=72
-CORNER=fast VREF=0.55` took the record's largest positive fast sample, +31.39 mV before trim at vref
-0.55 V, to 0.54 mV at code -10 (extracted core), and `make calib-sample SAMPLE=279 CORNER=slow`
-took the largest slow sample, -9.11 mV, to 0.95 mV at code +5.
+record (doc/mismatch.rst), whose sigma the trim_margin row uses: 2.41, 2.36 and 2.51 mV at tt,
+slow and fast, around means of +5.67, -0.31 and +15.29 mV. @CALIBSAMPLE@
 
-The four crossings of the supply and temperature ranges that the corners leave out were run once,
-with the receiver as first signed off (the commands and the whole table are in the design notes,
-"Crossings of the supply and temperature ranges"), and were not run again for the finger DAC. The
-row delay_vref600_slow_hot keeps ss, 1.08 V, 85 C in the sign-off (0.748 ns over the trim range).
+@CROSSINGS@
 
 ## Running it
 
@@ -166,8 +163,8 @@ Run the tests and the whole sign-off of every configuration in `signoff/`:
 `make test` builds the model, the d_cosim library and the logic benches, runs the stock OpenROAD
 flow on the logic (`flow/run.sh`, about a minute on two cores) and writes its final netlist as
 SPICE with `scripts/gate_netlist.py` for the sleep bench, draws the core, runs pytest, runs
-`signoff run` on each configuration and prints `signoff/pending`. CI runs the same
-through `.ci/run`; the run above took 26 minutes on 8 cores (8,036 CPU seconds).
+`signoff run` on each configuration and prints `signoff/pending`. CI runs `make function` and then
+the same through `.ci/run`; the run above took 16.5 minutes on 8 cores (4,574 CPU seconds).
 
 ## Layout of the project
 
