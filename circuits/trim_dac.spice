@@ -127,8 +127,8 @@ xnh ng vref ch eh vss trim_nhalf
 * Every switch drain sits on so at every code, so they are kept small. A sinking switch drops enough to set
 * part of its bit's current, so bit 0's and the half unit's are lengthened: bit 0 gave the largest step at ff,
 * and the half unit must move the trip point half a step.
-xsp3 so sp3b d3 nw sg13_lv_pmos w=1.2u l=0.13u
-xsp2 so sp2b d2 nw sg13_lv_pmos w=0.6u l=0.13u
+xsp3 so sp3b d3 nw sg13_lv_pmos w=1.2u l=0.13u    $ 0.6 um starved bit 3 at ff, 1.08 V, 85 C: +8 fell below +7
+xsp2 so sp2b d2 nw sg13_lv_pmos w=0.6u l=0.13u    $ as xsp3, for the carry from +3 to +4
 xsp1 so sp1b d1 nw sg13_lv_pmos w=0.2u l=0.13u
 xsp0 so sp0b d0 nw sg13_lv_pmos w=0.15u l=0.13u
 xsph so sphb dh nw sg13_lv_pmos w=0.15u l=0.13u

@@ -183,14 +183,14 @@ trims at the vref it sees, so wake with calibration after vref has moved.
      - +15.25
      - +9.61
 
-tpLH + tpHL at slow and vref 0.6 V rises by 47 ps for each 10 mV that vdd falls below 1.08 V at code
-+0 (0.883 ns at 1.08 V in the CI run, 0.931 ns at 1.07 V), and the largest over the trim range by
-43 ps (0.924 and 0.966 ns), on the extracted core. The run at 1.07 V was::
+tpLH + tpHL at slow and vref 0.6 V rises by 46 ps for each 10 mV that vdd falls below 1.08 V at code
++0 (0.893 ns at 1.08 V in the CI run, 0.939 ns at 1.07 V), and the largest over the trim range by
+59 ps (0.935 and 0.994 ns), on the extracted core. The run at 1.07 V was::
 
     signoff sim signoff/umbraslicer.toml slice --corner slow --at vref=0.6 --at vdd=1.07 --out build/sens/vdd_1.07 -j 1
 
 The PMOS inputs run near their threshold at slow, so the delay is steep at the bottom of the
-supply range: at this rate the largest delay over the trim range reaches the 1.0 ns row about 18 mV
+supply range: at this rate the largest delay over the trim range reaches the 1.0 ns row about 11 mV
 below 1.08 V.
 
 Behavioural model
@@ -299,27 +299,27 @@ and every failure.
    * - tt
      - 10,000
      - 100.00
-     - 93.41
-     - +2.29
+     - 100.00
+     - -1.14
      - 1.1005
    * - slow
      - 10,000
      - 100.00
      - 100.00
-     - +1.26
+     - +0.73
      - 1.1005
    * - fast
      - 10,000
      - 100.00
-     - 74.31
-     - +2.92
+     - 100.00
+     - -1.53
      - 1.1005
 
-The worst offset after trim is the larger of the two parts into which the half unit splits a step
-(its fitted size is 0.44, 0.42 and 0.46 steps at tt, slow and fast, on steps of 4.09, 2.17 and 5.39
-mV), as the search intends, so the finger DAC's larger steps at tt and fast leave up to 2.9 mV. In
-one wake of 30,000 (slow) the code differed from the search worked through on the model's equation,
-with the trial's trip point within microvolts of vref, and that wake still ended within 1 mV.
+The worst offset after trim is the larger of the two parts into which a half unit splits its side's
+first step, with each side's own step and half unit (fitted steps of 1.44 and 2.10 mV at tt, 1.18
+and 1.07 mV at slow and 1.97 and 2.66 mV at fast, signs 1 and 0). In one wake at tt and one at fast
+of the 30,000 the code differed by one from the search worked through on the model's equation,
+with a trial's trip point within microvolts of vref, and both wakes still ended within 1.2 mV.
 
 Curves
 ------
@@ -375,10 +375,13 @@ covers it at every corner and vref (row trim_margin, 3.48 mV to spare at the lea
 vref 0.55 V). The largest tpLH + tpHL over the trim range at slow is 0.935 ns against an aim of 0.90
 ns (the 1.0 ns row holds).
 
-The well bias misses two rows at crossings of the supply and temperature ranges that the corners
-leave out. At ss, 1.08 V and 85 C the well settles in 6.41 ns with 35.4 mV of overshoot (5 ns and
-10 mV at the corners), and at ss, 1.32 V and -20 C its forward bias reaches 0.741 V (0.7 V at the
-corners). The receiver slices correctly at both (design notes, crossings).
+Four rows miss at crossings of the supply and temperature ranges that the corners leave out. The
+well overshoots by 35.8 mV at wake at ss, 1.08 V, 85 C and at ff, 1.08 V, 85 C, and settles in 6.46
+ns at the first (10 mV and 5 ns at the corners). At ss, 1.32 V and -20 C its forward bias reaches
+0.740 V (0.7 V at the corners), and with vref at 0.55 V the trim's negative end lies 3.28 mV inside
+4.5 sigma of the mismatch record, against 1 mV beyond it at the corners, because the systematic offset there is +10.55 mV. The receiver slices with the
+right phase and meets every delay row at each crossing (design notes, "Crossings with the mirrored
+DAC").
 
 The supply current at 400 Mb/s moves with the code, 342 uA at tt with code +0, 377 uA at -7 and
 360 uA at +7, and 415 uA at +15 and -15 (slice bench), so a receiver whose mismatch calls for a

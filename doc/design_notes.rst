@@ -1057,3 +1057,98 @@ switches of bits 3 and 2 dropped enough of it to starve their eight and four uni
 and 2.75 mV (+7 to +8), the largest step 3.14 mV, and at the corners the largest step stays 3.00 mV
 (schematic). The wider switches cost 10 to 13 ps at slow on the extracted core (0.922 to 0.935 ns
 over the trim range).
+
+Crossings with the mirrored DAC
+-------------------------------
+
+The slice, trim, sleep and well_bias benches were run again at the four crossings for the mirrored
+DAC and the deeper cold well bias, with the final core extracted and the other blocks on the
+schematic, once and outside CI::
+
+    signoff sim signoff/umbraslicer.toml slice trim sleep well_bias --corner slow --at temp=85 --out build/cross/ss_1v08_85c -j 1
+    signoff sim signoff/umbraslicer.toml slice trim sleep well_bias --corner fast --at temp=-20 --at vdd=1.08 --out build/cross/ff_1v08_m20c -j 1
+    signoff sim signoff/umbraslicer.toml slice trim sleep well_bias --corner fast --at vdd=1.08 --out build/cross/ff_1v08_85c -j 1
+    signoff sim signoff/umbraslicer.toml slice trim sleep well_bias --corner slow --at vdd=1.32 --out build/cross/ss_1v32_m20c -j 1
+
+The receiver slices with the right phase at every crossing, and every delay, step, half-unit and
+sleep row holds there. Three things miss a row that holds at the corners, and they stand on the
+pending list. At ss, 1.32 V and -20 C the systematic offset at vref 0.55 V is +10.55 mV (+2.4 mV at
+1.08 V), and code -15 reaches only -7.34 mV from vref, 3.28 mV inside 4.5 sigma of the mismatch record
+where trim_margin asks 1 mV beyond it. The well bias settles late and overshoots at 85 C (ss, 1.08 V and ff, 1.08 V), and
+reaches 0.740 V at ss, 1.32 V and -20 C (note "Well bias deepened at cold with a resistor"). The
+supply rows hold the typical corner alone, and the currents at ff are printed for reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Figure
+     - ss, 1.08 V, 85 C
+     - ff, 1.08 V, -20 C
+     - ff, 1.08 V, 85 C
+     - ss, 1.32 V, -20 C
+   * - tpLH + tpHL at vref 0.6 V, code +0 (ns)
+     - 0.745
+     - 0.482
+     - 0.456
+     - 0.647
+   * - Largest over the trim range at 0.6 V (ns)
+     - 0.771
+     - 0.497
+     - 0.465
+     - 0.679
+   * - Largest over the trim range at 0.55 and 0.65 V (ns)
+     - 0.885
+     - 0.547
+     - 0.486
+     - 0.897
+   * - Pulse-width distortion at 0.6 V (ps)
+     - 24
+     - 5
+     - 21
+     - 64
+   * - Supply current at 400 Mb/s, code +0 / largest of -7 to +7 (uA)
+     - 170 / 186
+     - 362 / 397
+     - 493 / 542
+     - 177 / 192
+   * - Trim margin beyond 4.5 sigma, least over 0.55 to 0.65 V (mV)
+     - 9.27
+     - 14.57
+     - 19.55
+     - -3.28 (missed)
+   * - Largest one-code step at 0.6 V (mV)
+     - 2.12
+     - 2.58
+     - 3.15
+     - 1.48
+   * - Half units, sourcing / sinking (steps)
+     - 0.516 / 0.512
+     - 0.517 / 0.515
+     - 0.532 / 0.519
+     - 0.510 / 0.514
+   * - Systematic offset, largest over 0.55 to 0.65 V (mV)
+     - -3.58
+     - +4.64
+     - +5.73
+     - +10.55
+   * - Disabled current of the analog blocks, codes -15 and +15 (nA)
+     - 6.3
+     - 10.4
+     - 133.8
+     - 5.9
+   * - Well forward bias (V)
+     - 0.497
+     - 0.508
+     - 0.357
+     - 0.740 (missed)
+   * - Well settling after enable (ns)
+     - 6.46 (missed)
+     - 1.52
+     - 4.27
+     - 3.92
+   * - Well overshoot (mV)
+     - 35.8 (missed)
+     - 5.4
+     - 35.8 (missed)
+     - 0.06

@@ -16,8 +16,8 @@ the kit's stock OpenROAD flow, and the sleep bench runs the flow's final netlist
 SPICE. A Verilog-A model of the receiver (model/umbraslicer.va, compiled with OpenVAF) takes its
 offset, each trim side's step and half unit, gain and delay from block runs at each corner, calibrates with the logic through
 d_cosim, and carries `make yield`, the calibration-yield record in doc/yield.rst. The 1.8 V input
-range is not built yet, two aims of the architecture and two crossings of the well bias are missed, and
-`signoff/pending` lists each of them.
+range is not built yet, two aims of the architecture and four rows at crossings of the supply and
+temperature ranges are missed, and `signoff/pending` lists each of them.
 
 ## Block diagram
 
@@ -100,16 +100,28 @@ analog blocks' 168 nA.
 
 Items on `signoff/pending`, each with its figures: two aims of the architecture that are missed,
 the systematic offset (-0.3, +5.7 and +15.2 mV at slow, tt and fast against 2 mV) and the largest
-delay over the trim range at slow (0.935 ns against 0.90 ns); the well bias at two crossings of the
-supply and temperature ranges; and the second, 1.8 V input range. @YIELD@
+delay over the trim range at slow (0.935 ns against 0.90 ns); the well bias at three crossings of
+the supply and temperature ranges and the trim margin at one (ss, 1.32 V, -20 C, vref 0.55 V); and
+the second, 1.8 V input range. `make yield`
+calibrated the model 10,000 times a corner with offsets drawn from the mismatch record: every wake
+ended within 2 mV at tt, slow and fast, and the worst within 1.53 mV (fast, doc/yield.rst).
 
 ### Mismatch and crossings
 
 `make mismatch` runs the trip bench on 300 mismatch samples at each corner and writes the mismatch
 record (doc/mismatch.rst), whose sigma the trim_margin row uses: 2.41, 2.36 and 2.51 mV at tt,
-slow and fast, around means of +5.67, -0.31 and +15.29 mV. @CALIBSAMPLE@
+slow and fast, around means of +5.67, -0.31 and +15.29 mV. `make calib-sample SAMPLE=11
+CORNER=fast VREF=0.55` took the record's largest fast sample (+21.72 mV before trim at vref 0.6 V)
+to 0.80 mV at code -11 with vref at 0.55 V, and `make calib-sample SAMPLE=73 CORNER=slow` took the
+largest slow sample, -6.03 mV, to 0.50 mV at code +4 (extracted core).
 
-@CROSSINGS@
+The four crossings of the supply and temperature ranges that the corners leave out were run once
+for the mirrored DAC (slice, trim, sleep and well_bias; the commands and the whole table are in the
+design notes, "Crossings with the mirrored DAC"). The receiver slices with the right phase and meets
+every delay, step and sleep row at each of them. The well bias settles late or overshoots at 85 C and
+lies too deep at ss, 1.32 V and -20 C, and the trim margin at ss, 1.32 V, -20 C and vref 0.55 V is
+-3.28 mV, and these stand on the pending list. The row delay_vref600_slow_hot keeps ss, 1.08 V, 85 C
+in the sign-off (0.771 ns over the trim range).
 
 ## Running it
 
