@@ -90,8 +90,8 @@ the schematic" because not every block is drawn. The binding rows at their worst
 | Logic's routing violations, slack at slow and fast | 0, at least 0 ns | 0, 0.48 ns, 0.20 ns | one flow run |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | one run |
 
-The trim DAC is mirrored from the stage's tail bias, and its steps are even to within the first
-step's excess on each side: at most 3.00, 1.33 and 2.32 mV at fast, slow and tt, with each half
+The trim DAC is mirrored from the stage's tail bias. Its steps are monotonic over every binary carry
+and at most 3.00, 1.33 and 2.32 mV at fast, slow and tt, with each half
 unit at 0.51 to 0.52 of its own side's first step. Its switch drains sit on so, and the delay at
 slow moves by 41 ps from code +0 to +15 (38 ps to -15). The offset after calibration is within the
 2 mV stretch at every corner (1.82 mV at worst). The logic's leakage in sleep, which is reported
@@ -102,8 +102,9 @@ Items on `signoff/pending`, each with its figures: two aims of the architecture 
 the systematic offset (-0.3, +5.7 and +15.2 mV at slow, tt and fast against 2 mV) and the largest
 delay over the trim range at slow (0.935 ns against 0.90 ns); the well bias at three crossings of
 the supply and temperature ranges and the trim margin at one (ss, 1.32 V, -20 C, vref 0.55 V); and
-the second, 1.8 V input range. `make yield`
-calibrated the model 10,000 times a corner with offsets drawn from the mismatch record: every wake
+the second, 1.8 V input range.
+
+`make yield` calibrated the model 10,000 times a corner with offsets drawn from the mismatch record: every wake
 ended within 2 mV at tt, slow and fast, and the worst within 1.53 mV (fast, doc/yield.rst).
 
 ### Mismatch and crossings
