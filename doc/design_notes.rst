@@ -854,7 +854,9 @@ slow would put this run near 7,900 s.
      - 3
 
 The 24 runs of the calib deck now take about 41 s each on the extracted core, against about 105 s
-before, and are 25% of the benches' time.
+before, and are 25% of the benches' time. A second clean-clone run at commit 6071949 took 4,778 CPU seconds
+(4,718 user and 59 system) and 16 minutes 53 seconds, which shows how much the same run moves on one
+host.
 
 Mismatch samples renumbered by a layout change
 ----------------------------------------------

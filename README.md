@@ -64,7 +64,10 @@ test` and so `signoff run` on each configuration), on 2026-12-26 at commit 96c0f
 SIGNOFF PASS for slicer_core and for umbraslicer (40 of 40 rows, 3 of 3 planted faults caught).
 It took 4,574 CPU seconds (4,512 user and 62 system under /usr/bin/time, with an empty HOME) and
 16 minutes 31 seconds on this machine's 8 cores, with nothing else running, against the 6,000 s
-that the plan gives the 1.2 V range. The design notes ("Cost of the CI") give each bench's share.
+that the plan gives the 1.2 V range. A second clean-clone run at commit 6071949, whose changes
+after 96c0f50 are documents, plots, comments and the pending list, also ended in SIGNOFF PASS on
+both and took 4,778 CPU seconds and 16 minutes 53 seconds. The design notes ("Cost of the CI")
+give each bench's share.
 Every bench that holds the core runs the extracted slicer_core (devices and wiring capacitance from
 the drawn layout) with the other blocks on the schematic, which the sign-off report calls "met on
 the schematic" because not every block is drawn. The binding rows at their worst corner:
