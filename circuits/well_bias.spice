@@ -20,7 +20,7 @@ xfoot foot en vss vss sg13_lv_nmos w=1u l=0.13u       $ short, so it leaks littl
 * its level. The boost holds sensed down, so the release latches and the copy draws no current once the boost
 * is off. The copy's resistor is short because a longer one delays the release and overshoots nw.
 xsensedrop vdd sensetop vss rhigh w=0.5u l=2u  $ without it nw settled in 6.65 ns at slow (well_bias, extracted core)
-xsense sensed nw sensetop nw sg13_lv_pmos w=1u l=0.13u
+xsense sensed nw sensetop nw sg13_lv_pmos w=1u l=0.13u   $ diode's type and length, so the release follows its level
 xsensen sensed en hold vss sg13_lv_nmos w=0.15u l=6u    $ about 3 uA while boosting, sets the release
 xhold hold boost vss vss sg13_lv_nmos w=0.15u l=0.13u    $ small, so it loads the boost gate little
 xreset sensed enb vss vss sg13_lv_nmos w=0.15u l=0.13u  $ clears the latch in sleep
