@@ -124,7 +124,8 @@ Modes and sequencing
      - 1
      - 0
      - The analog blocks wake at once and the mux connects the data pin. out is valid within
-       10.72 ns at the worst corner (code -15 stored, pad 8 mV above its trip point).
+       10.72 ns at the worst corner (code -15 stored, pad 8 mV above its trip point). The code is
+       valid near the vdd and vref of its calibration.
    * - Wake with calibration
      - 1
      - 1
@@ -159,8 +160,12 @@ Sensitivities
 The trip point at a fixed code follows the reference less than one to one, because the systematic
 offset moves with vref. The table gives the mean of the trip points at codes +0 and -0 less vref
 (trim bench, extracted core, same CI run). A code stored at vref 0.6 V is therefore off by up to
-+9.0 mV at fast once vref has drifted to 0.55 V, about 1.8 mV for each 10 mV. A calibrating wake
-trims at the vref it sees, so wake with calibration after vref has moved.
++9.0 mV at fast once vref has drifted to 0.55 V, about 1.8 mV for each 10 mV. The trip point at a
+fixed code also follows vdd, so a stored code holds the offset only near the supply at which it was
+found. At ss, -20 C and vref 0.55 V the systematic offset is +2.42 mV at 1.08 V (the slow corner of
+the table) and +10.55 mV at 1.32 V (the crossings run in the design notes, "Crossings with the
+mirrored DAC", extracted core, outside CI). A calibrating wake trims at the vdd and vref it sees.
+Wake with calibration after vdd or vref has moved.
 
 .. list-table::
    :header-rows: 1

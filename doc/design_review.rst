@@ -420,3 +420,8 @@ from the clean-clone run that the README names under Results unless an entry nam
      - medium-high
      - As K6.
      - As K6.
+   * - L5
+     - Stored codes were trusted across vdd, which moves trip points.
+     - medium
+     - The datasheet ties a code to its calibration's vdd and vref.
+     - CI and crossings runs, ss, -20 C, 0.55 V: +2.42 mV (1.08 V), +10.55 mV (1.32 V).
