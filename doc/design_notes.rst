@@ -858,6 +858,16 @@ before, and are 25% of the benches' time. A second clean-clone run at commit 607
 (4,718 user and 59 system) and 16 minutes 53 seconds, which shows how much the same run moves on one
 host.
 
+A third clean-clone run at commit 42fb143, whose changes after 6071949 are documents and one
+comment, ended in SIGNOFF PASS on both configurations, and scripts/datasheet.py on its folders
+writes the datasheet's table unchanged. It took 10,397 CPU seconds (10,288 user and 109 system) and
+37 minutes 56 seconds on 8 cores. Nothing else of the project was running, and the load average was
+0.12 at its start. Every bench took 1.7 to 2.6 times its time in the table (calib 2,440 s, slice
+1,249 s, function 1,060 s, wake 920 s, sleep 832 s, abort 438 s, trim 410 s), so the host ran the
+same decks at about half the speed. The host was not examined beyond its load average. On a host
+like this one the 1.2 V range is about 4,400 s over its 6,000 s and leaves nothing for the 1.8 V
+range, so the budget stands on the pending list.
+
 Mismatch samples renumbered by a layout change
 ----------------------------------------------
 

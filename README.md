@@ -66,8 +66,11 @@ It took 4,574 CPU seconds (4,512 user and 62 system under /usr/bin/time, with an
 16 minutes 31 seconds on this machine's 8 cores, with nothing else running, against the 6,000 s
 that the plan gives the 1.2 V range. A second clean-clone run at commit 6071949, whose changes
 after 96c0f50 are documents, plots, comments and the pending list, also ended in SIGNOFF PASS on
-both and took 4,778 CPU seconds and 16 minutes 53 seconds. The design notes ("Cost of the CI")
-give each bench's share.
+both and took 4,778 CPU seconds and 16 minutes 53 seconds. A third at commit 42fb143, after
+documents and a comment, ended in SIGNOFF PASS on both with the datasheet's table unchanged, but
+took 10,397 CPU seconds and 37 minutes 56 seconds, each bench 1.7 to 2.6 times as long. That is
+over the budget and stands on the pending list. The design notes ("Cost of the CI") give each
+bench's share.
 Every bench that holds the core runs the extracted slicer_core (devices and wiring capacitance from
 the drawn layout) with the other blocks on the schematic, which the sign-off report calls "met on
 the schematic" because not every block is drawn. The binding rows at their worst corner:
